@@ -1,0 +1,57 @@
+# Tupra build
+
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+export PDK_ROOT PDK
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+export PYTHON
+
+CELLS = $(basename $(notdir $(wildcard cells/*.tcl)))
+PACKAGE = $(wildcard tupra/*.tcl)
+GDS = $(CELLS:%=build/gds/%.gds)
+VIEWS = $(foreach cell,$(CELLS),$(addprefix build/views/$(cell),.spice .sym .sch))
+RINGED = $(basename $(notdir $(shell grep -l '^ring {' cells/*.tcl)))
+
+.PHONY: all layout views-built views test check-pending check-rings check-footprint check-one-cell clean
+
+all: layout views-built
+
+layout: $(GDS)
+
+views-built: $(VIEWS)
+
+build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/magic_build.tcl
+	@mkdir -p build/log
+	TUPRA_CELL=$< $(MAGIC) scripts/magic_build.tcl < /dev/null > build/log/$*.magic.log 2>&1 \
+		|| { grep -h '^tupra' build/log/$*.magic.log; exit 1; }
+	@grep -h '^tupra' build/log/$*.magic.log
+
+build/views/%.spice build/views/%.sym build/views/%.sch: cells/%.tcl $(PACKAGE) scripts/views.tcl
+	tclsh scripts/views.tcl build/views $<
+
+# Copy the built views for committing
+views: views-built
+	@mkdir -p views
+	cp $(VIEWS) views/
+
+test: all
+	tests/run
+	$(MAKE) --no-print-directory check-pending check-rings check-footprint check-one-cell
+	signoff run signoff/uwb_timing.toml
+
+check-pending:
+	$(PYTHON) scripts/check_pending.py
+
+check-rings: layout
+	$(PYTHON) rules/guard_ring.py $(RINGED:%=build/gds/%.gds)
+
+check-footprint: layout
+	$(PYTHON) scripts/footprint.py $(CELLS:%=build/footprint/%.tcl)
+
+check-one-cell: all
+	$(PYTHON) scripts/one_cell.py views build/mag
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+# Unstarved inverter for buffers and select complements; tie vbn to vdd and vbp to vss
+name uwb_inverter
+primitive delay_cell
+ring none
+rows 1
+dummies 1
+stages {
+    {
+        inverter_n {device sg13_lv_nmos w 0.75 l 0.13 fingers 2}
+        inverter_p {device sg13_lv_pmos w 1.5 l 0.13 fingers 2}
+        starving_n {device sg13_lv_nmos w 0.75 l 0.13 fingers 8}
+        starving_p {device sg13_lv_pmos w 1.5 l 0.13 fingers 8}
+    }
+}

@@ -1,0 +1,123 @@
+Design review table
+===================
+
+This table follows the findings R1 to R13 of the design review of the first
+release, and the cases of the second review of the plan. Each row gives the
+failing case in short, its severity, what the project did about it, and the
+test or run that covers it. "Not built yet" means the part the finding
+concerns does not exist in this repository, and its row stays on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Fully on, the plan's sizes miss 0.15 ns at ss, 1.08 V, -40 C.
+     - high
+     - Stages resized at schematic level: stage 1 inverter 0.5/1 um and stage 2
+       0.75/1.5 um per finger, two fingers each, starving devices four times the
+       inverter width in eight fingers. Fully on, the unit is 112.6 ps at ss,
+       1.08 V, -40 C (size set ``layout`` of the sizing bench). Code 7 switching
+       the starving gates to the rails belongs to the trim DAC, not built yet.
+     - Sizing run ``benches/sizing/run.sh``; extracted unit delay in the delay
+       cell characterisation; the ``delay`` bench is not built yet.
+   * - R2
+     - A linear current DAC leaves no 2 ns setting at some corner.
+     - high
+     - Geometric trim law; not built yet.
+     - Not built yet (``width`` bench, width search).
+   * - R3
+     - DAC switches cannot raise VBN, or the code comes out inverted.
+     - high
+     - NMOS sinks switched at the source, summed into a PMOS diode; not built yet.
+     - Not built yet (``delay`` bench, bias DC sweep).
+   * - R4
+     - The largest resistor code gives a falling edge under 1.0 ns at ff, -40 C.
+     - high
+     - Bypass gates sized first, then the resistor units; not built yet.
+     - Not built yet (``edge`` bench).
+   * - R5
+     - The ``small_shunt`` fault may not fail row 4.
+     - high
+     - None to the switch: a design is not made worse to catch a fault. The
+       fault is planted as specified once the switch exists.
+     - Not built yet (``small_shunt`` fault entry).
+   * - R6
+     - The shunt gate's time constant is half the series gate's.
+     - medium
+     - Shunt ladder unit scaled by the switch width ratio; not built yet.
+     - Not built yet (``edge`` and ``burst`` benches).
+   * - R7
+     - Insertion loss cannot be measured with the pulse held high.
+     - medium
+     - Measured on the flat top of the longest pulse; not built yet.
+     - Not built yet (``rf`` bench).
+   * - R8
+     - A metal short across the ladder crashes the edge bench.
+     - high
+     - Separate buffers for ``pulse`` and the ladder; not built yet.
+     - Not built yet (faulted extraction, ``shorted_gate_resistor`` faults).
+   * - R9
+     - The ring rule either fails clean delay cells or misses the ring fault.
+     - high
+     - Cells placed inside a group ring take ``ring none``; the rule runs only on
+       cells whose dict asks for a ring, and later on the block.
+       ``uwb_delay_cell_ringed`` is the ringed stand-alone instance.
+     - ``tests/test_guard_ring.py`` (ringed cell passes, gap, uncontacted ring,
+       device outside, unringed cell fails); ``make check-rings``. The block case
+       and the ``no_delay_line_ring`` fault are not built yet.
+   * - R10
+     - Benches do not fit the CI limit with the carrier on everywhere.
+     - high
+     - Carrier-off benches with their own step limit; no bench is built yet.
+     - The CI time of each landing, in the closing notes.
+   * - R11
+     - The slowest code was budgeted at the wrong corner.
+     - medium
+     - Code 0 sized for about 1 ns at ff, 125 C. The sizing run puts that at
+       about 15 uA per stage 1 starving NMOS (vbn 0.316 V); the DAC is not
+       built yet.
+     - Sizing run ``benches/sizing/run.sh``; ``delay`` bench at ff_hot and
+       ff_cold, not built yet.
+   * - R12
+     - Own pending rows cover nothing in signoff; a missing block layout fails.
+     - medium
+     - The block stays out of the sign-off configuration until its schematic
+       exists; ``make check-pending`` fails a ``tupra:`` row whose part exists, a
+       part neither built nor listed, and a garbled row.
+     - ``tests/test_check_pending.py``; ``make check-pending`` in ``make test``.
+   * - R13
+     - The plan's fan-out-of-4 delay was wrong.
+     - medium
+     - The plan's table was corrected. The sizing run found the plan's fully-on
+       estimate low as well: its sizes give 146 ps at ss, -40 C with the mux
+       gates on, against the plan's 135 ps.
+     - Nothing further; signed-off figures come from the ``delay`` bench.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 32 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The gate computes t1 AND NOT t2. With sel2 below sel1 and ``din`` falling,
+       the earlier tap falls first and the switch passes a burst of
+       (sel1 - sel2) units; with sel1 equal to sel2 the inverter delay leaves a
+       glitch on the rising edge.
+     - The AND gate must hold its output at ``vss`` unless sel2 is above sel1,
+       by a static compare of the selects. Not built yet; the rule stands in
+       the ``mux_leaf`` row of ``signoff/pending``.
+     - Not built yet: a run of all 64 select pairs over both ``din`` edges that
+       fails on any unwanted pulse.

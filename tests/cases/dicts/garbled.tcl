@@ -1,0 +1,4 @@
+# Not a dict
+name garbled
+primitive delay_cell ring
+{ unbalanced

@@ -1,0 +1,8 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=in}

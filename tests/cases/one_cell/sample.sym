@@ -1,0 +1,11 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=in dir=in}

@@ -1,0 +1,61 @@
+"""Dict checker cases."""
+
+import os
+import subprocess
+import tempfile
+
+from harness import ROOT, Suite
+
+CASES = "tests/cases/dicts"
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
+
+
+def views(case):
+    with tempfile.TemporaryDirectory() as folder:
+        result = subprocess.run(["tclsh", "scripts/views.tcl", folder, f"{CASES}/{case}.tcl"],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        made = sorted(os.listdir(folder))
+    return result.returncode, result.stdout + result.stderr, made
+
+
+def stops(case, key, phrase):
+    def run():
+        code, output, made = views(case)
+        assert code != 0, f"exit {code}, expected a stop"
+        assert not made, f"views were written: {made}"
+        expected = f"{CASES}/{case}.tcl: key {key}:" if key else f"{CASES}/{case}.tcl:"
+        assert expected in output, f"no '{expected}' in: {output.strip()}"
+        assert phrase in output, f"no '{phrase}' in: {output.strip()}"
+    return run
+
+
+def builds():
+    code, output, made = views("good_cell")
+    assert code == 0, output
+    assert made == ["good_cell.sch", "good_cell.spice", "good_cell.sym"], made
+
+
+def magic_stops():
+    environment = dict(os.environ, TUPRA_CELL=f"{CASES}/off_grid.tcl")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                             "scripts/magic_build.tcl"], cwd=ROOT, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0, "Magic went on past an off-grid width"
+    assert f"{CASES}/off_grid.tcl: key stages.0.inverter_p.w:" in result.stdout, result.stdout[-400:]
+    assert not os.path.exists(os.path.join(ROOT, "build/gds/off_grid.gds")), "a GDS was written"
+
+
+suite = Suite("dict")
+suite.case("clean dict builds its views", builds)
+suite.case("unknown key", stops("unknown_key", "colour", "unknown key"))
+suite.case("unknown key in a device group", stops("unknown_device_key", "stages.0.starving_n.vt", "unknown key"))
+suite.case("missing key", stops("missing_key", "dummies", "missing key"))
+suite.case("width off the grid", stops("off_grid", "stages.0.inverter_p.w", "off the 5 nm grid"))
+suite.case("device outside the three", stops("wrong_device", "stages.0.inverter_n.device", "is not one of"))
+suite.case("PMOS where an NMOS belongs", stops("swapped_device", "stages.0.inverter_n.device", "stands where sg13_lv_nmos"))
+suite.case("name differs from the file", stops("name_mismatch", "name", "differs from the file name"))
+suite.case("length not a number", stops("bad_number", "stages.0.starving_p.l", "is not a number"))
+suite.case("garbled file", stops("garbled", "", "is not a Tcl dict"))
+suite.case("Magic build stops on a bad dict", magic_stops)
+suite.finish()

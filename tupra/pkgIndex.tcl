@@ -1,0 +1,1 @@
+package ifneeded tupra 0.1 [list source [file join $dir tupra.tcl]]

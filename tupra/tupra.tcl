@@ -1,0 +1,12 @@
+# Tupra layout primitives
+
+namespace eval tupra {
+    variable home [file dirname [file normalize [info script]]]
+    variable version 0.1
+}
+
+foreach part {rules dict draw mos guard_ring delay_cell views build} {
+    source [file join $tupra::home $part.tcl]
+}
+
+package provide tupra $tupra::version

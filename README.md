@@ -1,0 +1,101 @@
+# Tupra
+
+Tupra is a Tcl library of Magic layout primitives for the IHP SG13G2 1.2 V
+process. You describe each cell as a Tcl dict in `cells/`, and Tupra draws its
+Magic layout and GDS from Magic's device layers and writes its SPICE netlist,
+xschem symbol and xschem schematic from the same dict. Only the devices
+`sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` are used.
+
+The first release is built for one block, `uwb_timing`, the trimmable impulse
+timing front end of a switched-oscillator IR-UWB transmitter. Its delay line is
+made of Tupra's starved delay cells.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 open PDK under `$PDK_ROOT` (default `/opt/pdk`) | Magic technology, models, xschem symbols, KLayout decks |
+| Magic 8.3 | Drawing every cell in batch mode |
+| tclsh 8.6 | Writing the netlist, symbol and schematic views |
+| xschem | Netlisting schematics |
+| ngspice 45 | Characterisation and benches |
+| Python 3.11 with the `klayout` module (`$PYTHON_EXE`) | The project's own checks |
+| `signoff` | Sign-off: DRC, LVS, extraction and the specification |
+
+`signoff` is the project's sign-off command. It runs the kit's DRC deck, LVS,
+parasitic extraction and the specification's benches on the extracted
+netlists. Its last line is its verdict. Only a last line of `SIGNOFF PASS`
+means signed off. `SIGNOFF OPEN` means that everything that failed stands on
+the list of open items, `signoff/pending`, so the work is not signed off yet.
+
+`.ci/run` installs what is missing and runs everything below from a clean
+clone.
+
+## Building and testing
+
+```sh
+make        # every layout, GDS, footprint report and view, from the dicts
+make test   # the project's own tests and checks, then signoff run signoff/uwb_timing.toml
+```
+
+`make` writes `build/mag/NAME.mag`, `build/gds/NAME.gds`,
+`build/footprint/NAME.tcl` (width, height and area in um) and
+`build/views/NAME.spice`, `.sym` and `.sch` for every `cells/NAME.tcl`.
+`make views` copies the views into `views/`, where they are committed, and
+sign-off checks that the committed copies equal a fresh build. GDS and Magic
+cells are never committed.
+
+## Cell dicts
+
+A cell dict is a file `cells/NAME.tcl` holding a Tcl dict, with `#` comment
+lines. The build stops with a message that names the file and the key when a
+key is unknown or missing, a length is off the 5 nm grid, a device is not one
+of the three, or `name` differs from the file name. Lengths are in um.
+
+| Key | Meaning |
+|---|---|
+| `name` | Cell name, equal to the file name |
+| `primitive` | `delay_cell` so far |
+| `ring` | `none`, or `{type ptap width W sides {n e s w}}`: a closed tap ring whose listed sides carry contacts and Metal1 |
+| `rows` | Rows the fingers are folded into (the delay cell draws one) |
+| `dummies` | Dummy fingers at each end of a row, gate and outer diffusion tied to the row's rail |
+| `stages` | For `delay_cell`, one dict per stage with the device groups `inverter_n`, `inverter_p`, `starving_n`, `starving_p`, each `{device D w W l L fingers F}` with `w` per finger |
+
+A delay cell stage is an inverter between a starving PMOS (gate `vbp`) and a
+starving NMOS (gate `vbn`). Its ports are `in out vbn vbp vdd vss`. Within a
+stage, the starving and inverter devices of one polarity share one diffusion
+row, so they need the same `w`, and the NMOS and PMOS of a kind need the same
+`l` and `fingers`. Dummies that join two different nets are written into the
+netlist view, as they are drawn.
+
+| Cell | Use |
+|---|---|
+| `uwb_delay_cell` | Two-stage delay unit of the delay line, drawn without a ring for the group ring |
+| `uwb_delay_cell_ringed` | The same unit in its own p-tap ring |
+| `uwb_inverter` | One stage; with `vbn` at `vdd` and `vbp` at `vss` it is the plain inverter and buffer |
+
+The delay cell is described with its measured figures in
+`doc/delay_cell.rst`.
+
+## Own checks
+
+| Command | Checks |
+|---|---|
+| `make check-rings` | Every gate and resistor body of a ringed cell lies inside a closed contacted tap ring (`rules/guard_ring.py`) |
+| `make check-footprint` | Each footprint report equals the GDS bounding box |
+| `make check-one-cell` | Each file in `views/` and `build/mag` holds exactly one cell |
+| `make check-pending` | `signoff/pending` lists no part that exists, and every part of the first release not built yet |
+| `tests/run` | The tests of these checks, of the dict checker and of the views |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `tupra/` | The Tcl package: dict checking, layout rule table, drawing, MOS rows, primitives, view writers |
+| `cells/` | One dict per generated cell |
+| `views/` | Committed netlists, symbols and schematics |
+| `benches/` | ngspice benches and post scripts |
+| `rules/`, `scripts/` | The project's own checks |
+| `signoff/` | Sign-off configuration, the locked limits and `signoff/pending` |
+| `tests/` | Tests, with inputs in `tests/cases/` and deliberate test bugs in `tests/faults/` |
+| `doc/` | Cell pages and the design review table |
