@@ -16,6 +16,7 @@ C {lab_pin.sym} -100 30 0 0 {name=l_sel1_0 sig_type=std_logic lab=0}
 C {lab_pin.sym} -100 50 0 0 {name=l_sel2_2 sig_type=std_logic lab=0}
 C {lab_pin.sym} -100 70 0 0 {name=l_sel2_1 sig_type=std_logic lab=0}
 C {lab_pin.sym} -100 90 0 0 {name=l_sel2_0 sig_type=std_logic lab=0}
+C {lab_pin.sym} 100 -90 0 1 {name=l_pulse sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 0 -140 0 0 {name=l_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 140 0 0 {name=l_vss sig_type=std_logic lab=0}
 C {vsource.sym} -400 200 0 0 {name=vvdd value="\{vdd\}" savecurrent=false}

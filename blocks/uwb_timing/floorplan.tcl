@@ -19,6 +19,7 @@ groups {
         rows {
             {
                 buffer uwb_inverter
+                u0 uwb_delay_cell
                 u1 uwb_delay_cell
                 u2 uwb_delay_cell
                 u3 uwb_delay_cell
@@ -53,7 +54,7 @@ groups {
         at {0.57 7.77}
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
-            t1_l1_0 {cell uwb_mux_leaf_min at {{buffer.out e -0.3} 0}}
+            t1_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t1_l2_0 {cell uwb_mux_leaf at {{t1_l1_0.vdd e} 0}}
             t1_l3 {cell uwb_mux_leaf at {{t1_l2_0.vdd e} 0}}
             t1_inv0 {cell uwb_inverter at {{t1_l3.vdd e} 0}}
@@ -69,7 +70,7 @@ groups {
         at {0.57 0.57}
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
-            t2_l1_0 {cell uwb_mux_leaf_min at {{buffer.out e -0.3} 0}}
+            t2_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t2_l2_0 {cell uwb_mux_leaf at {{t2_l1_0.vdd e} 0}}
             t2_l3 {cell uwb_mux_leaf at {{t2_l2_0.vdd e} 0}}
             t2_inv0 {cell uwb_inverter at {{t2_l3.vdd e} 0}}
@@ -151,7 +152,7 @@ straps {
         vias {{7.46 3.4} {7.46 10.6} {7.46 15.15}}}
 
     # Taps down to the first-level leaves
-    tap0 {layer m3 width 0.2 path {{buffer.out e} {y t1_l1_0.b} {y t2_l1_0.b}}
+    tap0 {layer m3 width 0.2 path {{u0.out e} {y t1_l1_0.b} {y t2_l1_0.b}}
         vias {0 1 2}}
     tap1 {layer m3 width 0.2 path {{u1.out e} {y 14.5} {x t1_l1_0.a 0.235}
         {y t1_l1_0.a} {y t2_l1_0.a}} vias {0 3 4}}
@@ -287,7 +288,7 @@ ports {
 
 # Taps on the junction after each cell, the bias nets and the mux outputs
 nets {
-    tap0 {pin buffer.out edge e}
+    tap0 {pin u0.out edge e}
     tap1 {pin u1.out edge e}
     tap2 {pin u2.out edge e}
     tap3 {pin u3.out edge e}

@@ -16,13 +16,14 @@ C {ipin.sym} -400 60 0 0 {name=p_sel1_0 lab=sel1[0]}
 C {ipin.sym} -400 90 0 0 {name=p_sel2_2 lab=sel2[2]}
 C {ipin.sym} -400 120 0 0 {name=p_sel2_1 lab=sel2[1]}
 C {ipin.sym} -400 150 0 0 {name=p_sel2_0 lab=sel2[0]}
-C {iopin.sym} -400 180 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 210 0 0 {name=p_vss lab=vss}
+C {opin.sym} -400 180 0 0 {name=p_pulse lab=pulse}
+C {iopin.sym} -400 210 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
 C {uwb_inverter.sym} 0 -10 0 0 {name=xbuffer}
 C {lab_pin.sym} -80 -20 0 0 {name=l_din sig_type=std_logic lab=din}
 C {lab_pin.sym} 0 -60 0 0 {name=l_buffer_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 40 0 0 {name=l_buffer_vss sig_type=std_logic lab=vss}
-N 80 -20 160 -20 {lab=tap0}
+C {lab_pin.sym} 80 -20 0 1 {name=l_buffer_out sig_type=std_logic lab=line_in}
 C {uwb_delay_cell.sym} 240 0 0 0 {name=xu1}
 C {lab_pin.sym} 160 -20 0 0 {name=l_u1_in sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 160 0 0 0 {name=l_u1_vbn sig_type=std_logic lab=vbn}
@@ -255,3 +256,185 @@ C {lab_pin.sym} 2080 950 0 0 {name=l_t2_inv2_in sig_type=std_logic lab=sel2[2]}
 C {lab_pin.sym} 2240 950 0 1 {name=l_t2_inv2_out sig_type=std_logic lab=t2_sel2b}
 C {lab_pin.sym} 2160 910 0 0 {name=l_t2_inv2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2160 1010 0 0 {name=l_t2_inv2_vss sig_type=std_logic lab=vss}
+C {uwb_delay_cell.sym} 1920 0 0 0 {name=xu0}
+C {lab_pin.sym} 1840 -20 0 0 {name=l_u0_in sig_type=std_logic lab=line_in}
+C {lab_pin.sym} 1840 0 0 0 {name=l_u0_vbn sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1840 20 0 0 {name=l_u0_vbp sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2000 -20 0 1 {name=l_u0_out sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 1920 -60 0 0 {name=l_u0_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 60 0 0 {name=l_u0_vss sig_type=std_logic lab=vss}
+T {Select compare} -80 1140 0 0 0.4 0.4 {}
+C {uwb_mux_leaf_min.sym} 0 1280 0 0 {name=xcmp_gt0}
+C {lab_pin.sym} -80 1250 0 0 {name=l_cmp_gt0_a sig_type=std_logic lab=t1_sel0b}
+C {lab_pin.sym} -80 1270 0 0 {name=l_cmp_gt0_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 1290 0 0 {name=l_cmp_gt0_s sig_type=std_logic lab=sel2[0]}
+C {lab_pin.sym} -80 1310 0 0 {name=l_cmp_gt0_sb sig_type=std_logic lab=t2_sel0b}
+C {lab_pin.sym} 80 1250 0 1 {name=l_cmp_gt0_y sig_type=std_logic lab=gt0}
+C {lab_pin.sym} 0 1210 0 0 {name=l_cmp_gt0_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1350 0 0 {name=l_cmp_gt0_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_min.sym} 240 1280 0 0 {name=xcmp_eq1}
+C {lab_pin.sym} 160 1250 0 0 {name=l_cmp_eq1_a sig_type=std_logic lab=sel1[1]}
+C {lab_pin.sym} 160 1270 0 0 {name=l_cmp_eq1_b sig_type=std_logic lab=t1_sel1b}
+C {lab_pin.sym} 160 1290 0 0 {name=l_cmp_eq1_s sig_type=std_logic lab=sel2[1]}
+C {lab_pin.sym} 160 1310 0 0 {name=l_cmp_eq1_sb sig_type=std_logic lab=t2_sel1b}
+C {lab_pin.sym} 320 1250 0 1 {name=l_cmp_eq1_y sig_type=std_logic lab=eq1}
+C {lab_pin.sym} 240 1210 0 0 {name=l_cmp_eq1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1350 0 0 {name=l_cmp_eq1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 480 1280 0 0 {name=xcmp_eq1_inv}
+C {lab_pin.sym} 400 1270 0 0 {name=l_cmp_eq1_inv_in sig_type=std_logic lab=eq1}
+C {lab_pin.sym} 560 1270 0 1 {name=l_cmp_eq1_inv_out sig_type=std_logic lab=eq1b}
+C {lab_pin.sym} 480 1230 0 0 {name=l_cmp_eq1_inv_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1330 0 0 {name=l_cmp_eq1_inv_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_min.sym} 720 1280 0 0 {name=xcmp_gt1}
+C {lab_pin.sym} 640 1250 0 0 {name=l_cmp_gt1_a sig_type=std_logic lab=sel2[1]}
+C {lab_pin.sym} 640 1270 0 0 {name=l_cmp_gt1_b sig_type=std_logic lab=gt0}
+C {lab_pin.sym} 640 1290 0 0 {name=l_cmp_gt1_s sig_type=std_logic lab=eq1b}
+C {lab_pin.sym} 640 1310 0 0 {name=l_cmp_gt1_sb sig_type=std_logic lab=eq1}
+C {lab_pin.sym} 800 1250 0 1 {name=l_cmp_gt1_y sig_type=std_logic lab=gt1}
+C {lab_pin.sym} 720 1210 0 0 {name=l_cmp_gt1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1350 0 0 {name=l_cmp_gt1_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_min.sym} 960 1280 0 0 {name=xcmp_eq2}
+C {lab_pin.sym} 880 1250 0 0 {name=l_cmp_eq2_a sig_type=std_logic lab=sel1[2]}
+C {lab_pin.sym} 880 1270 0 0 {name=l_cmp_eq2_b sig_type=std_logic lab=t1_sel2b}
+C {lab_pin.sym} 880 1290 0 0 {name=l_cmp_eq2_s sig_type=std_logic lab=sel2[2]}
+C {lab_pin.sym} 880 1310 0 0 {name=l_cmp_eq2_sb sig_type=std_logic lab=t2_sel2b}
+C {lab_pin.sym} 1040 1250 0 1 {name=l_cmp_eq2_y sig_type=std_logic lab=eq2}
+C {lab_pin.sym} 960 1210 0 0 {name=l_cmp_eq2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1350 0 0 {name=l_cmp_eq2_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 1200 1280 0 0 {name=xcmp_eq2_inv}
+C {lab_pin.sym} 1120 1270 0 0 {name=l_cmp_eq2_inv_in sig_type=std_logic lab=eq2}
+C {lab_pin.sym} 1280 1270 0 1 {name=l_cmp_eq2_inv_out sig_type=std_logic lab=eq2b}
+C {lab_pin.sym} 1200 1230 0 0 {name=l_cmp_eq2_inv_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1330 0 0 {name=l_cmp_eq2_inv_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_min.sym} 1440 1280 0 0 {name=xcmp_gt2}
+C {lab_pin.sym} 1360 1250 0 0 {name=l_cmp_gt2_a sig_type=std_logic lab=sel2[2]}
+C {lab_pin.sym} 1360 1270 0 0 {name=l_cmp_gt2_b sig_type=std_logic lab=gt1}
+C {lab_pin.sym} 1360 1290 0 0 {name=l_cmp_gt2_s sig_type=std_logic lab=eq2b}
+C {lab_pin.sym} 1360 1310 0 0 {name=l_cmp_gt2_sb sig_type=std_logic lab=eq2}
+C {lab_pin.sym} 1520 1250 0 1 {name=l_cmp_gt2_y sig_type=std_logic lab=gt2}
+C {lab_pin.sym} 1440 1210 0 0 {name=l_cmp_gt2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 1350 0 0 {name=l_cmp_gt2_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 1680 1280 0 0 {name=xcmp_en1}
+C {lab_pin.sym} 1600 1270 0 0 {name=l_cmp_en1_in sig_type=std_logic lab=gt2}
+C {lab_pin.sym} 1760 1270 0 1 {name=l_cmp_en1_out sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1680 1230 0 0 {name=l_cmp_en1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 1330 0 0 {name=l_cmp_en1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 1920 1280 0 0 {name=xcmp_en2}
+C {lab_pin.sym} 1840 1270 0 0 {name=l_cmp_en2_in sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2000 1270 0 1 {name=l_cmp_en2_out sig_type=std_logic lab=en}
+C {lab_pin.sym} 1920 1230 0 0 {name=l_cmp_en2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1330 0 0 {name=l_cmp_en2_vss sig_type=std_logic lab=vss}
+T {AND gate} -80 1460 0 0 0.4 0.4 {}
+C {uwb_inverter_small.sym} 0 1600 0 0 {name=xand_r1}
+C {lab_pin.sym} -80 1590 0 0 {name=l_and_r1_in sig_type=std_logic lab=t1}
+C {lab_pin.sym} 80 1590 0 1 {name=l_and_r1_out sig_type=std_logic lab=t1_b}
+C {lab_pin.sym} 0 1550 0 0 {name=l_and_r1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1650 0 0 {name=l_and_r1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 240 1600 0 0 {name=xand_r1b}
+C {lab_pin.sym} 160 1590 0 0 {name=l_and_r1b_in sig_type=std_logic lab=t1_b}
+C {lab_pin.sym} 320 1590 0 1 {name=l_and_r1b_out sig_type=std_logic lab=t1_r}
+C {lab_pin.sym} 240 1550 0 0 {name=l_and_r1b_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1650 0 0 {name=l_and_r1b_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 480 1600 0 0 {name=xand_s}
+C {lab_pin.sym} 400 1590 0 0 {name=l_and_s_in sig_type=std_logic lab=t1_r}
+C {lab_pin.sym} 560 1590 0 1 {name=l_and_s_out sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 480 1550 0 0 {name=l_and_s_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1650 0 0 {name=l_and_s_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_gate.sym} 720 1600 0 0 {name=xand_sb}
+C {lab_pin.sym} 640 1570 0 0 {name=l_and_sb_a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1590 0 0 {name=l_and_sb_b sig_type=std_logic lab=t1_r}
+C {lab_pin.sym} 640 1610 0 0 {name=l_and_sb_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1630 0 0 {name=l_and_sb_sb sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 1570 0 1 {name=l_and_sb_y sig_type=std_logic lab=gate_sb}
+C {lab_pin.sym} 720 1530 0 0 {name=l_and_sb_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1670 0 0 {name=l_and_sb_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 0 1800 0 0 {name=xand_r2}
+C {lab_pin.sym} -80 1790 0 0 {name=l_and_r2_in sig_type=std_logic lab=t2}
+C {lab_pin.sym} 80 1790 0 1 {name=l_and_r2_out sig_type=std_logic lab=t2_b}
+C {lab_pin.sym} 0 1750 0 0 {name=l_and_r2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1850 0 0 {name=l_and_r2_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 240 1800 0 0 {name=xand_r2b}
+C {lab_pin.sym} 160 1790 0 0 {name=l_and_r2b_in sig_type=std_logic lab=t2_b}
+C {lab_pin.sym} 320 1790 0 1 {name=l_and_r2b_out sig_type=std_logic lab=t2_r}
+C {lab_pin.sym} 240 1750 0 0 {name=l_and_r2b_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1850 0 0 {name=l_and_r2b_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 480 1800 0 0 {name=xand_dummy}
+C {lab_pin.sym} 400 1790 0 0 {name=l_and_dummy_in sig_type=std_logic lab=t2_r}
+C {lab_pin.sym} 560 1790 0 1 {name=l_and_dummy_out sig_type=std_logic lab=t2_spare}
+C {lab_pin.sym} 480 1750 0 0 {name=l_and_dummy_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 1850 0 0 {name=l_and_dummy_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 720 1800 0 0 {name=xand_l1}
+C {lab_pin.sym} 640 1790 0 0 {name=l_and_l1_in sig_type=std_logic lab=t2_r}
+C {lab_pin.sym} 800 1790 0 1 {name=l_and_l1_out sig_type=std_logic lab=t2_d1}
+C {lab_pin.sym} 720 1750 0 0 {name=l_and_l1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1850 0 0 {name=l_and_l1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 960 1800 0 0 {name=xand_l2}
+C {lab_pin.sym} 880 1790 0 0 {name=l_and_l2_in sig_type=std_logic lab=t2_d1}
+C {lab_pin.sym} 1040 1790 0 1 {name=l_and_l2_out sig_type=std_logic lab=t2_d2}
+C {lab_pin.sym} 960 1750 0 0 {name=l_and_l2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 1850 0 0 {name=l_and_l2_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 1200 1800 0 0 {name=xand_l3}
+C {lab_pin.sym} 1120 1790 0 0 {name=l_and_l3_in sig_type=std_logic lab=t2_d2}
+C {lab_pin.sym} 1280 1790 0 1 {name=l_and_l3_out sig_type=std_logic lab=t2_d3}
+C {lab_pin.sym} 1200 1750 0 0 {name=l_and_l3_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1850 0 0 {name=l_and_l3_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 1440 1800 0 0 {name=xand_l4}
+C {lab_pin.sym} 1360 1790 0 0 {name=l_and_l4_in sig_type=std_logic lab=t2_d3}
+C {lab_pin.sym} 1520 1790 0 1 {name=l_and_l4_out sig_type=std_logic lab=t2_d4}
+C {lab_pin.sym} 1440 1750 0 0 {name=l_and_l4_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1440 1850 0 0 {name=l_and_l4_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_gate.sym} 1680 1800 0 0 {name=xand_a}
+C {lab_pin.sym} 1600 1770 0 0 {name=l_and_a_a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1790 0 0 {name=l_and_a_b sig_type=std_logic lab=t2_d4}
+C {lab_pin.sym} 1600 1810 0 0 {name=l_and_a_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1830 0 0 {name=l_and_a_sb sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 1770 0 1 {name=l_and_a_y sig_type=std_logic lab=t2_d}
+C {lab_pin.sym} 1680 1730 0 0 {name=l_and_a_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 1870 0 0 {name=l_and_a_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_gate.sym} 1920 1600 0 0 {name=xand_g}
+C {lab_pin.sym} 1840 1570 0 0 {name=l_and_g_a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 1590 0 0 {name=l_and_g_b sig_type=std_logic lab=t2_d}
+C {lab_pin.sym} 1840 1610 0 0 {name=l_and_g_s sig_type=std_logic lab=gate_sb}
+C {lab_pin.sym} 1840 1630 0 0 {name=l_and_g_sb sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 2000 1570 0 1 {name=l_and_g_y sig_type=std_logic lab=gate_and}
+C {lab_pin.sym} 1920 1530 0 0 {name=l_and_g_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1920 1670 0 0 {name=l_and_g_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 2160 1600 0 0 {name=xand_o1}
+C {lab_pin.sym} 2080 1590 0 0 {name=l_and_o1_in sig_type=std_logic lab=gate_and}
+C {lab_pin.sym} 2240 1590 0 1 {name=l_and_o1_out sig_type=std_logic lab=gate_o}
+C {lab_pin.sym} 2160 1550 0 0 {name=l_and_o1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2160 1650 0 0 {name=l_and_o1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 2400 1600 0 0 {name=xand_o2}
+C {lab_pin.sym} 2320 1590 0 0 {name=l_and_o2_in sig_type=std_logic lab=gate_o}
+C {lab_pin.sym} 2480 1590 0 1 {name=l_and_o2_out sig_type=std_logic lab=gate_r}
+C {lab_pin.sym} 2400 1550 0 0 {name=l_and_o2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2400 1650 0 0 {name=l_and_o2_vss sig_type=std_logic lab=vss}
+C {uwb_mux_leaf_gate.sym} 2640 1600 0 0 {name=xand_hold}
+C {lab_pin.sym} 2560 1570 0 0 {name=l_and_hold_a sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2560 1590 0 0 {name=l_and_hold_b sig_type=std_logic lab=gate_r}
+C {lab_pin.sym} 2560 1610 0 0 {name=l_and_hold_s sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2560 1630 0 0 {name=l_and_hold_sb sig_type=std_logic lab=en}
+C {lab_pin.sym} 2720 1570 0 1 {name=l_and_hold_y sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2640 1530 0 0 {name=l_and_hold_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2640 1670 0 0 {name=l_and_hold_vss sig_type=std_logic lab=vss}
+T {Pulse buffers} -80 2000 0 0 0.4 0.4 {}
+C {uwb_inverter_small.sym} 0 2140 0 0 {name=xbuf_p1}
+C {lab_pin.sym} -80 2130 0 0 {name=l_buf_p1_in sig_type=std_logic lab=gate}
+C {lab_pin.sym} 80 2130 0 1 {name=l_buf_p1_out sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 0 2090 0 0 {name=l_buf_p1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 2190 0 0 {name=l_buf_p1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 240 2140 0 0 {name=xbuf_p2}
+C {lab_pin.sym} 160 2130 0 0 {name=l_buf_p2_in sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 320 2130 0 1 {name=l_buf_p2_out sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 240 2090 0 0 {name=l_buf_p2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 2190 0 0 {name=l_buf_p2_vss sig_type=std_logic lab=vss}
+C {uwb_inverter_small.sym} 480 2140 0 0 {name=xbuf_d1}
+C {lab_pin.sym} 400 2130 0 0 {name=l_buf_d1_in sig_type=std_logic lab=gate}
+C {lab_pin.sym} 560 2130 0 1 {name=l_buf_d1_out sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 480 2090 0 0 {name=l_buf_d1_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 2190 0 0 {name=l_buf_d1_vss sig_type=std_logic lab=vss}
+C {uwb_inverter.sym} 720 2140 0 0 {name=xbuf_d2}
+C {lab_pin.sym} 640 2130 0 0 {name=l_buf_d2_in sig_type=std_logic lab=drive_b}
+C {lab_pin.sym} 800 2130 0 1 {name=l_buf_d2_out sig_type=std_logic lab=gate_drive}
+C {lab_pin.sym} 720 2090 0 0 {name=l_buf_d2_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 2190 0 0 {name=l_buf_d2_vss sig_type=std_logic lab=vss}

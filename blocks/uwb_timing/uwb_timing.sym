@@ -41,6 +41,9 @@ T {sel2[1]} -75 66 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=sel2[0] dir=in}
 T {sel2[0]} -75 86 0 0 0.2 0.2 {}
+L 7 80 -90 100 -90 {}
+B 5 97.5 -92.5 102.5 -87.5 {name=pulse dir=out}
+T {pulse} 75 -94 0 1 0.2 0.2 {}
 L 7 0 -140 0 -120 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 T {vdd} 4 -118 0 0 0.2 0.2 {}
