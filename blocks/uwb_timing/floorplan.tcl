@@ -54,6 +54,10 @@ groups {
         at {0.57 7.77}
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
+            cmp_eq1 {cell uwb_mux_leaf_min at {0 0}}
+            cmp_eq1_inv {cell uwb_inverter_small at {{cmp_eq1.vdd e} 0}}
+            cmp_eq2 {cell uwb_mux_leaf_min at {{cmp_eq1_inv.vdd e 0.8} 0}}
+            cmp_eq2_inv {cell uwb_inverter_small at {{cmp_eq2.vdd e} 0}}
             t1_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t1_l2_0 {cell uwb_mux_leaf at {{t1_l1_0.vdd e} 0}}
             t1_l3 {cell uwb_mux_leaf at {{t1_l2_0.vdd e} 0}}
@@ -66,10 +70,41 @@ groups {
             t1_l1_3 {cell uwb_mux_leaf_min at {{u6.out e -0.3} 0}}
         }
     }
+    gate {
+        at {0.57 -6.63}
+        ring {type ptap width 0.3 sides {n e s w}}
+        cells {
+            and_dummy {cell uwb_inverter at {0 0}}
+            and_r2 {cell uwb_inverter_small at {11.92 0}}
+            and_r2b {cell uwb_inverter at {{and_r2.vdd e} 0}}
+            and_l1 {cell uwb_inverter_small at {{and_r2b.vdd e} 0}}
+            and_l2 {cell uwb_inverter_small at {{and_l1.vdd e} 0}}
+            and_l3 {cell uwb_inverter_small at {{and_l2.vdd e} 0}}
+            and_l4 {cell uwb_inverter_small at {{and_l3.vdd e} 0}}
+            and_r1 {cell uwb_inverter_small at {{and_l4.vdd e 0.8} 0}}
+            and_r1b {cell uwb_inverter at {{and_r1.vdd e} 0}}
+            and_s {cell uwb_inverter at {{and_r1b.vdd e} 0}}
+            and_sb {cell uwb_mux_leaf_gate at {{and_s.vdd e 0.8} 0}}
+            and_a {cell uwb_mux_leaf_gate at {{and_sb.vdd e 0.8} 0}}
+            and_g {cell uwb_mux_leaf_gate at {{and_a.vdd e} 0}}
+            and_o1 {cell uwb_inverter_small at {{and_g.vdd e} 0}}
+            and_o2 {cell uwb_inverter at {{and_o1.vdd e} 0}}
+            and_hold {cell uwb_mux_leaf_gate at {{and_o2.vdd e} 0}}
+            buf_p1 {cell uwb_inverter_small at {{and_hold.vdd e} 0}}
+            buf_p2 {cell uwb_inverter at {{buf_p1.vdd e} 0}}
+            buf_d1 {cell uwb_inverter_small at {{buf_p2.vdd e 0.8} 0}}
+            buf_d2 {cell uwb_inverter at {{buf_d1.vdd e} 0}}
+        }
+    }
     t2 {
         at {0.57 0.57}
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
+            cmp_gt0 {cell uwb_mux_leaf_min at {0 0}}
+            cmp_gt1 {cell uwb_mux_leaf_min at {{cmp_gt0.vdd e} 0}}
+            cmp_gt2 {cell uwb_mux_leaf_min at {{cmp_gt1.vdd e} 0}}
+            cmp_en1 {cell uwb_inverter_small at {{cmp_gt2.vdd e} 0}}
+            cmp_en2 {cell uwb_inverter_small at {{cmp_en1.vdd e} 0}}
             t2_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t2_l2_0 {cell uwb_mux_leaf at {{t2_l1_0.vdd e} 0}}
             t2_l3 {cell uwb_mux_leaf at {{t2_l2_0.vdd e} 0}}
@@ -148,8 +183,8 @@ straps {
     t2_vdd_l1_3 {layer m1 width 0.34 path {{t2_inv2.vdd e} {t2_l1_3.vdd w}}}
     vdd_mux {layer m2 width 0.2 path {{mirror_ref.vdd e 0.9} {y 32.8} {x u7.vdd e 1.5} {y 14.5}
         {x t1_inv2.vdd e 6.0} {y t1_inv2.vdd} {y t2_inv2.vdd}} vias {5 6}}
-    vss_mux {layer m2 width 0.2 path {{7.46 3.4} {y 15.15}}
-        vias {{7.46 3.4} {7.46 10.6} {7.46 15.15}}}
+    vss_mux {layer m2 width 0.2 path {{0.18 -3.8} {y 15.15}}
+        vias {{0.18 -3.8} {0.18 3.4} {0.18 10.6} {0.18 15.15}}}
 
     # Taps down to the first-level leaves
     tap0 {layer m3 width 0.2 path {{u0.out e} {y t1_l1_0.b} {y t2_l1_0.b}}
@@ -189,9 +224,9 @@ straps {
     t1_sel1_l2_0 {layer m3 width 0.2 path {{t1_l2_0.s} {y 11.72}} vias {0}}
     t1_sel1_inv1 {layer m3 width 0.2 path {{t1_inv1.in 0.2} {y 11.72}} vias {0}}
     t1_sel1_l2_1 {layer m3 width 0.2 path {{t1_l2_1.s} {y 11.72}} vias {0}}
-    t1_sel1 {layer m4 width 0.2 path {{0.24 11.72} {x t1_l2_0.s} {x t1_inv1.in 0.2}
+    t1_sel1 {layer m4 width 0.2 path {{0.24 11.72} {x 1.57} {x t1_l2_0.s} {x t1_inv1.in 0.2}
         {x t1_l2_1.s}}
-        vias {0 1 2 3}}
+        vias {0 1 2 3 4}}
     t1_sel1b_l2_0 {layer m3 width 0.2 path {{t1_l2_0.sb 0.4} {y 8.67}} vias {0}}
     t1_sel1b_inv1 {layer m3 width 0.2 path {{t1_inv1.out 0.175} {y 8.67}} vias {0}}
     t1_sel1b_l2_1 {layer m3 width 0.2 path {{t1_l2_1.sb 0.4} {y 8.67}} vias {0}}
@@ -225,9 +260,9 @@ straps {
     t2_sel0_l1_1 {layer m3 width 0.2 path {{t2_l1_1.s} {y 3.97}} vias {0}}
     t2_sel0_l1_2 {layer m3 width 0.2 path {{t2_l1_2.s} {y 3.97}} vias {0}}
     t2_sel0_l1_3 {layer m3 width 0.2 path {{t2_l1_3.s} {y 3.97}} vias {0}}
-    t2_sel0 {layer m4 width 0.2 path {{0.24 3.97} {x t2_l1_0.s} {x t2_inv0.in 0.2}
+    t2_sel0 {layer m4 width 0.2 path {{0.24 3.97} {x cmp_gt0.s} {x t2_l1_0.s} {x t2_inv0.in 0.2}
         {x t2_l1_1.s} {x t2_l1_2.s} {x t2_l1_3.s}}
-        vias {0 1 2 3 4 5}}
+        vias {0 1 2 3 4 5 6}}
     t2_sel0b_l1_0 {layer m3 width 0.2 path {{t2_l1_0.sb 0.4} {y 1.97}} vias {0}}
     t2_sel0b_inv0 {layer m3 width 0.2 path {{t2_inv0.out 0.175} {y 1.97}} vias {0}}
     t2_sel0b_l1_1 {layer m3 width 0.2 path {{t2_l1_1.sb 0.4} {y 1.97}} vias {0}}
@@ -239,9 +274,9 @@ straps {
     t2_sel1_l2_0 {layer m3 width 0.2 path {{t2_l2_0.s} {y 4.52}} vias {0}}
     t2_sel1_inv1 {layer m3 width 0.2 path {{t2_inv1.in 0.2} {y 4.52}} vias {0}}
     t2_sel1_l2_1 {layer m3 width 0.2 path {{t2_l2_1.s} {y 4.52}} vias {0}}
-    t2_sel1 {layer m4 width 0.2 path {{0.24 4.52} {x t2_l2_0.s} {x t2_inv1.in 0.2}
-        {x t2_l2_1.s}}
-        vias {0 1 2 3}}
+    t2_sel1 {layer m4 width 0.2 path {{0.24 4.52} {x 4.5} {x cmp_gt1.a} {x t2_l2_0.s}
+        {x t2_inv1.in 0.2} {x t2_l2_1.s}}
+        vias {0 1 2 3 4 5}}
     t2_sel1b_l2_0 {layer m3 width 0.2 path {{t2_l2_0.sb 0.4} {y 1.47}} vias {0}}
     t2_sel1b_inv1 {layer m3 width 0.2 path {{t2_inv1.out 0.175} {y 1.47}} vias {0}}
     t2_sel1b_l2_1 {layer m3 width 0.2 path {{t2_l2_1.sb 0.4} {y 1.47}} vias {0}}
@@ -250,8 +285,8 @@ straps {
         vias {0 1 2}}
     t2_sel2_l3 {layer m3 width 0.2 path {{t2_l3.s} {y 5.07}} vias {0}}
     t2_sel2_inv2 {layer m3 width 0.2 path {{t2_inv2.in 0.2} {y 5.07}} vias {0}}
-    t2_sel2 {layer m4 width 0.2 path {{0.24 5.07} {x t2_l3.s} {x t2_inv2.in 0.2}}
-        vias {0 1 2}}
+    t2_sel2 {layer m4 width 0.2 path {{0.24 5.07} {x 15.7} {x t2_l3.s} {x t2_inv2.in 0.2}}
+        vias {0 1 2 3}}
     t2_sel2b_l3 {layer m3 width 0.2 path {{t2_l3.sb 0.4} {y 0.97}} vias {0}}
     t2_sel2b_inv2 {layer m3 width 0.2 path {{t2_inv2.out 0.175} {y 0.97}} vias {0}}
     t2_sel2b {layer m4 width 0.2 path {{strap t2_sel2b_l3} {x t2_inv2.out 0.175}}
@@ -268,6 +303,109 @@ straps {
     t2_low3_l1_3 {layer m3 width 0.2 path {{t2_l1_3.y 1.58} {y 3.47}} vias {0}}
     t2_low3 {layer m4 width 0.2 path {{strap t2_low3_l2_1} {x t2_l1_3.y 1.58}}
         vias {0 1}}
+
+    # Mux outputs along the gaps between the rings, since the inverters hold
+    # Metal3 rail ties, then down to the gate row
+    t1_out {layer m3 width 0.2 path {{t1_l3.y e -0.15} {y 7.0} {x and_r1.in} {y and_r1.in}} vias {0 3}}
+    t2_out {layer m3 width 0.2 path {{t2_l3.y e -0.15} {y -0.2} {x 39.5} {y -3.63}} vias {0}}
+    t2_link {layer m4 width 0.2 path {{strap t2_out} {x and_r2.in}} vias {0 1}}
+    t2_in {layer m3 width 0.2 path {{and_r2.in} {y -3.63}} vias {0}}
+
+    # Gate row: the t2 delay, the selects of the gate leaf and the hold
+    spare_up {layer m3 width 0.2 path {{and_r2b.out e -0.1} {y -3.03}} vias {0}}
+    spare_link {layer m4 width 0.2 path {{strap spare_up} {x and_dummy.in}} vias {0 1}}
+    spare_in {layer m3 width 0.2 path {{and_dummy.in} {y -3.03}} vias {0}}
+    delayed_up {layer m3 width 0.2 path {{and_l4.out e -0.1} {y -3.03}} vias {0}}
+    delayed_link {layer m4 width 0.2 path {{strap delayed_up} {x and_a.a}} vias {0 1}}
+    delayed_in {layer m3 width 0.2 path {{and_a.a} {y -3.03}} vias {0}}
+    t1_restored_up {layer m3 width 0.2 path {{and_r1b.out e -0.1} {y -3.63}} vias {0}}
+    t1_restored_link {layer m4 width 0.2 path {{strap t1_restored_up} {x and_sb.a}} vias {0 1}}
+    t1_restored_in {layer m3 width 0.2 path {{and_sb.a} {y -3.63}} vias {0}}
+    gate_s_up {layer m3 width 0.2 path {{and_s.out e -0.1} {y -2.43}} vias {0}}
+    gate_s {layer m4 width 0.2 path {{strap gate_s_up} {x and_g.sb} {y and_g.sb}} vias {0} stacks {2}}
+    gate_sb_up {layer m3 width 0.2 path {{and_sb.y e -0.3} {y -1.83}} vias {0}}
+    gate_sb {layer m4 width 0.2 path {{strap gate_sb_up} {x and_g.s}} vias {0 1}}
+    gate_sb_in {layer m3 width 0.2 path {{and_g.s} {y -1.83}} vias {0}}
+    gate_and {layer m2 width 0.2 path {{and_o1.in w} {y and_g.y}}}
+    gate_restored {layer m2 width 0.2 path {{and_o2.out e -0.2} {y and_hold.b} {x and_hold.b}}}
+    gate {layer m2 width 0.2 path {{buf_p1.in w} {y and_hold.y}}}
+    gate_up {layer m3 width 0.2 path {{and_hold.y e -0.3} {y -3.63}} vias {0}}
+    gate_link {layer m4 width 0.2 path {{strap gate_up} {x buf_d1.in}} vias {0 1}}
+    gate_in {layer m3 width 0.2 path {{buf_d1.in} {y -3.63}} vias {0}}
+
+    # Leaf ties: the always-on leaves pass a, and the gate and hold leaves take vss on a
+    sb_s_tie {layer m3 width 0.2 path {{and_sb.s} {y and_sb.vdd}} vias {0 1}}
+    sb_s_rail {layer m2 width 0.2 path {{strap sb_s_tie} {x and_sb.s 0.5}} vias {0}}
+    sb_sb_tie {layer m3 width 0.2 path {{and_sb.sb} {y and_sb.vss}} vias {0 1}}
+    sb_sb_rail {layer m2 width 0.2 path {{strap sb_sb_tie} {x and_sb.sb 0.5}} vias {0}}
+    sb_b_tie {layer m2 width 0.2 path {{and_sb.b 0.215} {y and_sb.vss}} vias {1}}
+    a_s_tie {layer m3 width 0.2 path {{and_a.s} {y and_a.vdd}} vias {0 1}}
+    a_s_rail {layer m2 width 0.2 path {{strap a_s_tie} {x and_a.s 0.5}} vias {0}}
+    a_sb_tie {layer m3 width 0.2 path {{and_a.sb} {y and_a.vss}} vias {0 1}}
+    a_sb_rail {layer m2 width 0.2 path {{strap a_sb_tie} {x and_a.sb 0.5}} vias {0}}
+    a_b_tie {layer m2 width 0.2 path {{and_a.b 0.215} {y and_a.vss}} vias {1}}
+    g_a_tie {layer m3 width 0.2 path {{and_g.a} {y and_g.vss}} vias {0 1}}
+    g_a_rail {layer m2 width 0.2 path {{strap g_a_tie} {x and_g.a 0.5}} vias {0}}
+    hold_a_tie {layer m3 width 0.2 path {{and_hold.a} {y and_hold.vss}} vias {0 1}}
+    hold_a_rail {layer m2 width 0.2 path {{strap hold_a_tie} {x and_hold.a 0.5}} vias {0}}
+
+    # Select compare: sel1 pins on the t1 tracks, sel2 pins on the t2 tracks,
+    # and Metal3 links between the rows onto Metal4 tracks at the pins' height
+    t1_sel0b_west {layer m4 width 0.2 path {{strap t1_sel0b_l1_0} {x 1.0}} vias {1}}
+    t1_sel1b_west {layer m4 width 0.2 path {{strap t1_sel1b_l2_0} {x cmp_eq1.a}} vias {1}}
+    t1_sel2b_west {layer m4 width 0.2 path {{strap t1_sel2b_l3} {x cmp_eq2.a}} vias {1}}
+    t2_sel0b_west {layer m4 width 0.2 path {{strap t2_sel0b_l1_0} {x cmp_gt0.sb}} vias {1}}
+    t2_sel1b_west {layer m4 width 0.2 path {{strap t2_sel1b_l2_0} {x 7.3}} vias {1}}
+    t2_sel2b_west {layer m4 width 0.2 path {{strap t2_sel2b_l3} {x 14.45}} vias {1}}
+    eq1_a {layer m3 width 0.2 path {{cmp_eq1.a} {y 8.67}} vias {0}}
+    eq1_b {layer m3 width 0.2 path {{1.57 12.5} {y 11.72}} vias {0}}
+    eq2_a {layer m3 width 0.2 path {{cmp_eq2.a} {y 8.17}} vias {0}}
+    eq2_b {layer m4 width 0.2 path {{10.04 12.27} {y 12.5}} stacks {1}}
+    sel2_1_up {layer m3 width 0.2 path {{4.5 4.52} {y 9.68}}}
+    eq1_sb {layer m4 width 0.2 path {{4.5 9.68} {x cmp_eq1.sb}} vias {0} stacks {1}}
+    t2_sel1b_up {layer m3 width 0.2 path {{7.3 1.47} {y 10.63}}}
+    eq1_s {layer m4 width 0.2 path {{7.3 10.63} {x cmp_eq1.s}} vias {0} stacks {1}}
+    sel2_2_up {layer m3 width 0.2 path {{15.7 5.07} {y 9.68}}}
+    eq2_sb {layer m4 width 0.2 path {{15.7 9.68} {x cmp_eq2.sb}} vias {0} stacks {1}}
+    t2_sel2b_up {layer m3 width 0.2 path {{14.45 0.97} {y 10.63}}}
+    eq2_s {layer m4 width 0.2 path {{14.45 10.63} {x cmp_eq2.s}} vias {0} stacks {1}}
+    gt0_a {layer m3 width 0.2 path {{1.0 9.17} {y 5.62} {x cmp_gt0.a} {y cmp_gt0.a}} vias {3}}
+    gt0_b {layer m2 width 0.2 path {{cmp_gt0.b 0.215} {y cmp_gt0.vss}} vias {1}}
+    gt0_s {layer m3 width 0.2 path {{cmp_gt0.s} {y 3.97}} vias {0}}
+    gt0_sb {layer m3 width 0.2 path {{cmp_gt0.sb} {y 1.97}} vias {0}}
+    gt1_a {layer m3 width 0.2 path {{cmp_gt1.a} {y 4.52}} vias {0}}
+    gt2_a {layer m4 width 0.2 path {{cmp_gt2.a} {y 5.07}} stacks {0}}
+    eq1_down {layer m3 width 0.2 path {{3.6 8.435} {y 2.48}} vias {0}}
+    eq1 {layer m4 width 0.2 path {{3.6 2.48} {x cmp_gt1.sb}} vias {0} stacks {1}}
+    eq1b_down {layer m3 width 0.2 path {{cmp_eq1_inv.out e -0.1} {y 3.43}} vias {0}}
+    eq1b {layer m4 width 0.2 path {{strap eq1b_down} {x cmp_gt1.s}} vias {0} stacks {1}}
+    eq2_down {layer m3 width 0.2 path {{13.0 10.1} {y 2.48}} vias {0}}
+    eq2 {layer m4 width 0.2 path {{13.0 2.48} {x cmp_gt2.sb}} vias {0} stacks {1}}
+    eq2b_down {layer m3 width 0.2 path {{cmp_eq2_inv.out e -0.1} {x 17.2} {y 3.43}} vias {0}}
+    eq2b {layer m4 width 0.2 path {{strap eq2b_down} {x cmp_gt2.s}} vias {0} stacks {1}}
+    eq1_jog {layer m2 width 0.2 path {{cmp_eq1_inv.in w} {y cmp_eq1.y}}}
+    eq2_jog {layer m2 width 0.2 path {{cmp_eq2_inv.in w} {y cmp_eq2.y}}}
+    gt2_jog {layer m2 width 0.2 path {{cmp_en1.in w} {y cmp_gt2.y}}}
+
+    # Compare enables down to the hold leaf
+    en_down {layer m3 width 0.2 path {{cmp_en2.out e -0.1} {x 19.8} {y -6.03}} vias {0}}
+    en {layer m4 width 0.2 path {{strap en_down} {x and_hold.sb}} vias {0 1}}
+    en_in {layer m3 width 0.2 path {{and_hold.sb} {y -6.03}} vias {0}}
+    enb_down {layer m3 width 0.2 path {{cmp_en1.out e} {y -5.48}} vias {0}}
+    enb {layer m4 width 0.2 path {{strap enb_down} {x and_hold.s} {y and_hold.s}} vias {0} stacks {2}}
+
+    # Compare supply across the gaps
+    vdd_cmp_eq2 {layer m1 width 0.34 path {{cmp_eq1_inv.vdd e} {cmp_eq2.vdd w}}}
+    vdd_cmp_t1 {layer m1 width 0.34 path {{cmp_eq2_inv.vdd e} {t1_l1_0.vdd w}}}
+    vdd_cmp_t2 {layer m1 width 0.34 path {{cmp_en2.vdd e} {t2_l1_0.vdd w}}}
+
+    # Gate row supply: vdd down from the mux strap, rails joined across the gaps
+    vdd_gate {layer m2 width 0.2 path {{t2_inv2.vdd e 6.0} {y buf_p2.vdd}} vias {1}}
+    vdd_gate_r2 {layer m1 width 0.34 path {{and_dummy.vdd e} {and_r2.vdd w}}}
+    vdd_gate_r1 {layer m1 width 0.34 path {{and_l4.vdd e} {and_r1.vdd w}}}
+    vdd_gate_sb {layer m1 width 0.34 path {{and_s.vdd e} {and_sb.vdd w}}}
+    vdd_gate_a {layer m1 width 0.34 path {{and_sb.vdd e} {and_a.vdd w}}}
+    vdd_gate_d1 {layer m1 width 0.34 path {{buf_p2.vdd e} {buf_d1.vdd w}}}
 }
 
 # Ports in their netlist order
@@ -282,6 +420,7 @@ ports {
     sel2[2] {at {0.24 5.07} layer m3}
     sel2[1] {at {0.24 4.52} layer m3}
     sel2[0] {at {0.24 3.97} layer m3}
+    pulse {pin buf_p2.out edge e}
     vdd {pin u7.vdd}
     vss {pin u7.vss}
 }

@@ -256,13 +256,13 @@ C {lab_pin.sym} 2080 950 0 0 {name=l_t2_inv2_in sig_type=std_logic lab=sel2[2]}
 C {lab_pin.sym} 2240 950 0 1 {name=l_t2_inv2_out sig_type=std_logic lab=t2_sel2b}
 C {lab_pin.sym} 2160 910 0 0 {name=l_t2_inv2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2160 1010 0 0 {name=l_t2_inv2_vss sig_type=std_logic lab=vss}
-C {uwb_delay_cell.sym} 1920 0 0 0 {name=xu0}
-C {lab_pin.sym} 1840 -20 0 0 {name=l_u0_in sig_type=std_logic lab=line_in}
-C {lab_pin.sym} 1840 0 0 0 {name=l_u0_vbn sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1840 20 0 0 {name=l_u0_vbp sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2000 -20 0 1 {name=l_u0_out sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1920 -60 0 0 {name=l_u0_vdd sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920 60 0 0 {name=l_u0_vss sig_type=std_logic lab=vss}
+C {uwb_delay_cell.sym} 240 -300 0 0 {name=xu0}
+C {lab_pin.sym} 160 -320 0 0 {name=l_u0_in sig_type=std_logic lab=line_in}
+C {lab_pin.sym} 160 -300 0 0 {name=l_u0_vbn sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 160 -280 0 0 {name=l_u0_vbp sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 -320 0 1 {name=l_u0_out sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 240 -360 0 0 {name=l_u0_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -240 0 0 {name=l_u0_vss sig_type=std_logic lab=vss}
 T {Select compare} -80 1140 0 0 0.4 0.4 {}
 C {uwb_mux_leaf_min.sym} 0 1280 0 0 {name=xcmp_gt0}
 C {lab_pin.sym} -80 1250 0 0 {name=l_cmp_gt0_a sig_type=std_logic lab=t1_sel0b}
@@ -273,10 +273,10 @@ C {lab_pin.sym} 80 1250 0 1 {name=l_cmp_gt0_y sig_type=std_logic lab=gt0}
 C {lab_pin.sym} 0 1210 0 0 {name=l_cmp_gt0_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 1350 0 0 {name=l_cmp_gt0_vss sig_type=std_logic lab=vss}
 C {uwb_mux_leaf_min.sym} 240 1280 0 0 {name=xcmp_eq1}
-C {lab_pin.sym} 160 1250 0 0 {name=l_cmp_eq1_a sig_type=std_logic lab=sel1[1]}
-C {lab_pin.sym} 160 1270 0 0 {name=l_cmp_eq1_b sig_type=std_logic lab=t1_sel1b}
-C {lab_pin.sym} 160 1290 0 0 {name=l_cmp_eq1_s sig_type=std_logic lab=sel2[1]}
-C {lab_pin.sym} 160 1310 0 0 {name=l_cmp_eq1_sb sig_type=std_logic lab=t2_sel1b}
+C {lab_pin.sym} 160 1250 0 0 {name=l_cmp_eq1_a sig_type=std_logic lab=t1_sel1b}
+C {lab_pin.sym} 160 1270 0 0 {name=l_cmp_eq1_b sig_type=std_logic lab=sel1[1]}
+C {lab_pin.sym} 160 1290 0 0 {name=l_cmp_eq1_s sig_type=std_logic lab=t2_sel1b}
+C {lab_pin.sym} 160 1310 0 0 {name=l_cmp_eq1_sb sig_type=std_logic lab=sel2[1]}
 C {lab_pin.sym} 320 1250 0 1 {name=l_cmp_eq1_y sig_type=std_logic lab=eq1}
 C {lab_pin.sym} 240 1210 0 0 {name=l_cmp_eq1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 1350 0 0 {name=l_cmp_eq1_vss sig_type=std_logic lab=vss}
@@ -294,10 +294,10 @@ C {lab_pin.sym} 800 1250 0 1 {name=l_cmp_gt1_y sig_type=std_logic lab=gt1}
 C {lab_pin.sym} 720 1210 0 0 {name=l_cmp_gt1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1350 0 0 {name=l_cmp_gt1_vss sig_type=std_logic lab=vss}
 C {uwb_mux_leaf_min.sym} 960 1280 0 0 {name=xcmp_eq2}
-C {lab_pin.sym} 880 1250 0 0 {name=l_cmp_eq2_a sig_type=std_logic lab=sel1[2]}
-C {lab_pin.sym} 880 1270 0 0 {name=l_cmp_eq2_b sig_type=std_logic lab=t1_sel2b}
-C {lab_pin.sym} 880 1290 0 0 {name=l_cmp_eq2_s sig_type=std_logic lab=sel2[2]}
-C {lab_pin.sym} 880 1310 0 0 {name=l_cmp_eq2_sb sig_type=std_logic lab=t2_sel2b}
+C {lab_pin.sym} 880 1250 0 0 {name=l_cmp_eq2_a sig_type=std_logic lab=t1_sel2b}
+C {lab_pin.sym} 880 1270 0 0 {name=l_cmp_eq2_b sig_type=std_logic lab=sel1[2]}
+C {lab_pin.sym} 880 1290 0 0 {name=l_cmp_eq2_s sig_type=std_logic lab=t2_sel2b}
+C {lab_pin.sym} 880 1310 0 0 {name=l_cmp_eq2_sb sig_type=std_logic lab=sel2[2]}
 C {lab_pin.sym} 1040 1250 0 1 {name=l_cmp_eq2_y sig_type=std_logic lab=eq2}
 C {lab_pin.sym} 960 1210 0 0 {name=l_cmp_eq2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 1350 0 0 {name=l_cmp_eq2_vss sig_type=std_logic lab=vss}
@@ -341,10 +341,10 @@ C {lab_pin.sym} 560 1590 0 1 {name=l_and_s_out sig_type=std_logic lab=gate_s}
 C {lab_pin.sym} 480 1550 0 0 {name=l_and_s_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1650 0 0 {name=l_and_s_vss sig_type=std_logic lab=vss}
 C {uwb_mux_leaf_gate.sym} 720 1600 0 0 {name=xand_sb}
-C {lab_pin.sym} 640 1570 0 0 {name=l_and_sb_a sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 1590 0 0 {name=l_and_sb_b sig_type=std_logic lab=t1_r}
-C {lab_pin.sym} 640 1610 0 0 {name=l_and_sb_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 1630 0 0 {name=l_and_sb_sb sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 1570 0 0 {name=l_and_sb_a sig_type=std_logic lab=t1_r}
+C {lab_pin.sym} 640 1590 0 0 {name=l_and_sb_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1610 0 0 {name=l_and_sb_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 1630 0 0 {name=l_and_sb_sb sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1570 0 1 {name=l_and_sb_y sig_type=std_logic lab=gate_sb}
 C {lab_pin.sym} 720 1530 0 0 {name=l_and_sb_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1670 0 0 {name=l_and_sb_vss sig_type=std_logic lab=vss}
@@ -384,10 +384,10 @@ C {lab_pin.sym} 1520 1790 0 1 {name=l_and_l4_out sig_type=std_logic lab=t2_d4}
 C {lab_pin.sym} 1440 1750 0 0 {name=l_and_l4_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 1850 0 0 {name=l_and_l4_vss sig_type=std_logic lab=vss}
 C {uwb_mux_leaf_gate.sym} 1680 1800 0 0 {name=xand_a}
-C {lab_pin.sym} 1600 1770 0 0 {name=l_and_a_a sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 1790 0 0 {name=l_and_a_b sig_type=std_logic lab=t2_d4}
-C {lab_pin.sym} 1600 1810 0 0 {name=l_and_a_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 1830 0 0 {name=l_and_a_sb sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1600 1770 0 0 {name=l_and_a_a sig_type=std_logic lab=t2_d4}
+C {lab_pin.sym} 1600 1790 0 0 {name=l_and_a_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1810 0 0 {name=l_and_a_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1600 1830 0 0 {name=l_and_a_sb sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1760 1770 0 1 {name=l_and_a_y sig_type=std_logic lab=t2_d}
 C {lab_pin.sym} 1680 1730 0 0 {name=l_and_a_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 1870 0 0 {name=l_and_a_vss sig_type=std_logic lab=vss}
