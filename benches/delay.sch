@@ -40,14 +40,15 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 
 * Crossings at vdd/2, named by din edge
 * The buffer inverts and the units do not, so a rising din makes tap0 and tap7 fall.
-* Each transient takes 8000 steps. After each din edge the fast window holds 7 units
+* The step is capped at a 2000th of each window, and the integrator refines it on the
+* edges. After each din edge the fast window holds 7 units
 * of 0.7 ns and the slow window 7 units of 4 ns, which the mux loads on the taps
 * need at ss, -40 C.
 .control
 set num_threads=1
 
 * Run the fast end, code 7
-tran 1.25p 10n 0 1.25p
+tran 5p 10n 0 5p
 let half = v(vdd)[0] / 2
 meas tran fast_tap0_rise when v(xdut.tap0)=$&half fall=1
 meas tran fast_tap7_rise when v(xdut.tap7)=$&half fall=1
@@ -58,7 +59,7 @@ meas tran fast_tap7_fall when v(xdut.tap7)=$&half rise=1 td=5n
 alterparam code=0
 alterparam window=64n
 reset
-tran 8p 64n 0 8p
+tran 32p 64n 0 32p
 let half = v(vdd)[0] / 2
 meas tran slow_tap0_rise when v(xdut.tap0)=$&half fall=1
 meas tran slow_tap7_rise when v(xdut.tap7)=$&half fall=1
