@@ -1,4 +1,4 @@
-# Floorplan of uwb_timing: the delay line, its bias DAC and the tap muxes
+# Floorplan of uwb_timing: the delay line, its bias DAC, the tap muxes and the gate row
 name uwb_timing
 
 # Delay line in one row inside its ring. The trim inverters and the vbn and
@@ -12,6 +12,13 @@ name uwb_timing
 # tap 2i, 0.3 um west of it, so tap 2i falls on its b riser; tap 2i+1 comes
 # along the channel above t1 to the a pin. A leaf never abuts a first-level
 # leaf on its west side, because its y would take that leaf's b.
+#
+# The select compare stands in the free west ends of the mux rows, where the
+# select tracks begin: the equality leaves in t1 and the greater-than chain
+# with the enable buffers in t2. The gate row below t2 holds the restore and
+# delay inverters, the AND and hold leaves and the two pulse buffers. It
+# follows the first inverter of mux t2, so that the mux outputs drop through
+# the gap after it, and it stays clean when the line grows.
 groups {
     line {
         at {0.57 15.57}
@@ -70,32 +77,6 @@ groups {
             t1_l1_3 {cell uwb_mux_leaf_min at {{u6.out e -0.3} 0}}
         }
     }
-    gate {
-        at {0.57 -6.63}
-        ring {type ptap width 0.3 sides {n e s w}}
-        cells {
-            and_dummy {cell uwb_inverter at {0 0}}
-            and_r2 {cell uwb_inverter_small at {11.92 0}}
-            and_r2b {cell uwb_inverter at {{and_r2.vdd e} 0}}
-            and_l1 {cell uwb_inverter_small at {{and_r2b.vdd e} 0}}
-            and_l2 {cell uwb_inverter_small at {{and_l1.vdd e} 0}}
-            and_l3 {cell uwb_inverter_small at {{and_l2.vdd e} 0}}
-            and_l4 {cell uwb_inverter_small at {{and_l3.vdd e} 0}}
-            and_r1 {cell uwb_inverter_small at {{and_l4.vdd e 0.8} 0}}
-            and_r1b {cell uwb_inverter at {{and_r1.vdd e} 0}}
-            and_s {cell uwb_inverter at {{and_r1b.vdd e} 0}}
-            and_sb {cell uwb_mux_leaf_gate at {{and_s.vdd e 0.8} 0}}
-            and_a {cell uwb_mux_leaf_gate at {{and_sb.vdd e 0.8} 0}}
-            and_g {cell uwb_mux_leaf_gate at {{and_a.vdd e} 0}}
-            and_o1 {cell uwb_inverter_small at {{and_g.vdd e} 0}}
-            and_o2 {cell uwb_inverter at {{and_o1.vdd e} 0}}
-            and_hold {cell uwb_mux_leaf_gate at {{and_o2.vdd e} 0}}
-            buf_p1 {cell uwb_inverter_small at {{and_hold.vdd e} 0}}
-            buf_p2 {cell uwb_inverter at {{buf_p1.vdd e} 0}}
-            buf_d1 {cell uwb_inverter_small at {{buf_p2.vdd e 0.8} 0}}
-            buf_d2 {cell uwb_inverter at {{buf_d1.vdd e} 0}}
-        }
-    }
     t2 {
         at {0.57 0.57}
         ring {type ptap width 0.3 sides {n e s w}}
@@ -115,6 +96,32 @@ groups {
             t2_l2_1 {cell uwb_mux_leaf at {{t2_l1_2.vdd e} 0}}
             t2_inv2 {cell uwb_inverter at {{t2_l2_1.vdd e} 0}}
             t2_l1_3 {cell uwb_mux_leaf_min at {{u6.out e -0.3} 0}}
+        }
+    }
+    gate {
+        at {0.57 -6.63}
+        ring {type ptap width 0.3 sides {n e s w}}
+        cells {
+            and_dummy {cell uwb_inverter at {0 0}}
+            and_r1 {cell uwb_inverter_small at {{t2_inv0.vdd e 0.62} 0}}
+            and_r2 {cell uwb_inverter_small at {{and_r1.vdd w -28.61} 0}}
+            and_r2b {cell uwb_inverter at {{and_r2.vdd e} 0}}
+            and_l1 {cell uwb_inverter_small at {{and_r2b.vdd e} 0}}
+            and_l2 {cell uwb_inverter_small at {{and_l1.vdd e} 0}}
+            and_l3 {cell uwb_inverter_small at {{and_l2.vdd e} 0}}
+            and_l4 {cell uwb_inverter_small at {{and_l3.vdd e} 0}}
+            and_r1b {cell uwb_inverter at {{and_r1.vdd e} 0}}
+            and_s {cell uwb_inverter at {{and_r1b.vdd e} 0}}
+            and_sb {cell uwb_mux_leaf_gate at {{and_s.vdd e 0.8} 0}}
+            and_a {cell uwb_mux_leaf_gate at {{and_sb.vdd e 0.8} 0}}
+            and_g {cell uwb_mux_leaf_gate at {{and_a.vdd e} 0}}
+            and_o1 {cell uwb_inverter_small at {{and_g.vdd e} 0}}
+            and_o2 {cell uwb_inverter at {{and_o1.vdd e} 0}}
+            and_hold {cell uwb_mux_leaf_gate at {{and_o2.vdd e} 0}}
+            buf_p1 {cell uwb_inverter_small at {{and_hold.vdd e} 0}}
+            buf_p2 {cell uwb_inverter at {{buf_p1.vdd e} 0}}
+            buf_d1 {cell uwb_inverter_small at {{buf_p2.vdd e 0.8} 0}}
+            buf_d2 {cell uwb_inverter at {{buf_d1.vdd e} 0}}
         }
     }
 }
@@ -307,7 +314,7 @@ straps {
     # Mux outputs along the gaps between the rings, since the inverters hold
     # Metal3 rail ties, then down to the gate row
     t1_out {layer m3 width 0.2 path {{t1_l3.y e -0.15} {y 7.0} {x and_r1.in} {y and_r1.in}} vias {0 3}}
-    t2_out {layer m3 width 0.2 path {{t2_l3.y e -0.15} {y -0.2} {x 39.5} {y -3.63}} vias {0}}
+    t2_out {layer m3 width 0.2 path {{t2_l3.y e -0.15} {y -0.2} {x and_l4.out e -0.8} {y -3.63}} vias {0}}
     t2_link {layer m4 width 0.2 path {{strap t2_out} {x and_r2.in}} vias {0 1}}
     t2_in {layer m3 width 0.2 path {{and_r2.in} {y -3.63}} vias {0}}
 
@@ -399,8 +406,9 @@ straps {
     vdd_cmp_t1 {layer m1 width 0.34 path {{cmp_eq2_inv.vdd e} {t1_l1_0.vdd w}}}
     vdd_cmp_t2 {layer m1 width 0.34 path {{cmp_en2.vdd e} {t2_l1_0.vdd w}}}
 
-    # Gate row supply: vdd down from the mux strap, rails joined across the gaps
-    vdd_gate {layer m2 width 0.2 path {{t2_inv2.vdd e 6.0} {y buf_p2.vdd}} vias {1}}
+    # Gate row supply: vdd down the gap after the first mux inverter, which the
+    # gate row follows; rails joined across the gaps
+    vdd_gate {layer m2 width 0.2 path {{t2_inv0.vdd e 0.37} {y and_l4.vdd}} vias {0 1}}
     vdd_gate_r2 {layer m1 width 0.34 path {{and_dummy.vdd e} {and_r2.vdd w}}}
     vdd_gate_r1 {layer m1 width 0.34 path {{and_l4.vdd e} {and_r1.vdd w}}}
     vdd_gate_sb {layer m1 width 0.34 path {{and_s.vdd e} {and_sb.vdd w}}}
