@@ -1,12 +1,14 @@
 Delay line
 ==========
 
-The ``uwb_timing`` delay line is a ``uwb_inverter`` buffer followed by seven
-``uwb_delay_cell`` units, with taps ``tap0`` (the buffer output) to ``tap7``.
+The ``uwb_timing`` delay line is a ``uwb_inverter`` buffer followed by eight
+``uwb_delay_cell`` units, with taps ``tap0`` (the output of the first unit) to
+``tap7``. The first unit gives tap0 the same starved edge as the other taps,
+for the muxes (document "Muxes and AND gate").
 The starving gates of every unit are driven by the trim bias DAC, which sets
 vbn and vbp from the code ``trim[2:0]``. Code 0 is the slowest and code 7 is
-fully on. The pulse width is k unit delays, with k = sel2 - sel1, plus the delay
-of the inverter in the t2 path of the AND gate.
+fully on. The pulse width is k unit delays, with k = sel2 - sel1, plus an
+offset from the mux and gate paths (document "uwb_timing datasheet").
 
 Trim bias DAC
 -------------
@@ -227,12 +229,58 @@ selects ``sel1[2:0]`` and ``sel2[2:0]`` are held at 0 V.
 
 The block holds the two tap muxes t1 and t2 below the line, each in its own
 ring, so each tap carries one first-level ``uwb_mux_leaf_min`` of each mux
-and its Metal3 drop. The block is 146.21 um by 48.40 um, 7076.6
-um\ :sup:`2` (``build/footprint/uwb_timing.tcl``), against 4883.4
-um\ :sup:`2` without the muxes. With the muxes on the taps and the reference
-chain of 30 bodies, the ``signoff run signoff/uwb_timing.toml`` of a
-``.ci/run`` on a clean clone on 2026-12-22 gave these figures at all five
+and its Metal3 drop, and the gate row with the AND gate and the pulse buffers
+below them. The block is 132.71 um by 55.60 um, 7378.7 um\ :sup:`2`
+(``build/footprint/uwb_timing.tcl``), against 4883.4 um\ :sup:`2` without the
+muxes and 6423.2 um\ :sup:`2` with the muxes but without the gate row. With
+the whole block, ``signoff run signoff/uwb_timing.toml --only
+drc,lvs,pex,rebuilt,spec`` on 2026-12-22 gave these figures at all five
 corners (``build/signoff/uwb_timing/spec/values.csv`` of that run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unit_fast_ns (ps)
+     - Margin to 150 ps
+     - unit_slow_ns (ns)
+     - Margin to 0.8 ns
+   * - tt, 1.2 V, 27 C
+     - 88.5
+     - 61.5 ps
+     - 1.612
+     - 0.812 ns
+   * - ss, 1.08 V, -40 C
+     - 144.6
+     - 5.4 ps
+     - 2.994
+     - 2.194 ns
+   * - ss, 1.08 V, 125 C
+     - 142.1
+     - 7.9 ps
+     - 1.911
+     - 1.111 ns
+   * - ff, 1.32 V, -40 C
+     - 57.4
+     - 92.6 ps
+     - 1.287
+     - 0.487 ns
+   * - ff, 1.32 V, 125 C
+     - 62.7
+     - 87.3 ps
+     - 1.200
+     - 0.400 ns
+
+The unit ahead of tap0 adds its load to vbn and vbp, and code 0 is 4 to 8 %
+slower than with the muxes alone. The ff corners moved most, by 8 %. The bench's step is capped at a 2000th of
+each window. Against a cap of an 8000th, the four crossings of each code at
+ss, -40 C moved by no more than 0.3 ps (code 7) and 5 ps of 24 ns (code 0),
+and the bench took 2 min 14 s a corner in place of 7 min 45 s (decks rerun
+by hand from the sign-off run folder on 2026-12-22).
+
+With the muxes but before the gate row, the ``signoff run
+signoff/uwb_timing.toml`` of a ``.ci/run`` on a clean clone on 2026-12-22
+gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -281,7 +329,7 @@ code 0 at ff, 125 C was 1.494 ns, and the faulty block of
 ``wide_starving_pfet`` still gave 0.822 ns there, so the fault caught
 nothing. The plan sizes code 0 for about 1 ns at ff, 125 C (finding R11), so
 the chain was shortened to 30 bodies (135.5 kohm at res_typ), which gives
-1.112 ns. The slow window of the bench is 64 ns in 8000 steps, since code 0
+1.112 ns. The slow window of the bench is 64 ns, since code 0
 at ss, -40 C with 45 bodies took 3.852 ns a unit (4.178 ns on the falling
 edge) and ran past the earlier 48 ns.
 

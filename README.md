@@ -86,11 +86,13 @@ netlist view, as they are drawn.
 | `uwb_delay_cell` | Two-stage delay unit of the delay line, drawn without a ring for the group ring |
 | `uwb_delay_cell_ringed` | The same unit in its own p-tap ring |
 | `uwb_inverter` | One stage with `bias rails`: the plain inverter and buffer, ports `in out vdd vss` |
+| `uwb_inverter_small` | The same with one inverter finger and two starving fingers, for restore pairs, the compare and buffer inputs |
 | `uwb_bias_ref` | Trim DAC reference diode with its scaling leg and the NMOS output legs into `vbp` |
 | `uwb_bias_vbp` | PMOS diode that sets `vbp`, cut at code 7, and its copy into `vbn` |
 | `uwb_bias_vbn` | NMOS diode that sets `vbn`, cut at code 7 |
-| `uwb_mux_leaf_min` | Two minimum transmission gates, y = s ? a : b, for the first mux level and the AND gate |
+| `uwb_mux_leaf_min` | Two minimum transmission gates, y = s ? a : b, for the first mux level and the select compare |
 | `uwb_mux_leaf` | The same with wider gates, for the later mux levels |
+| `uwb_mux_leaf_gate` | The same with two fingers of 0.3/0.6 um, for the AND gate, its always-on copies and the hold |
 
 The pages "Delay cell", "Mirror" and "Mux leaf" in `doc/` describe the
 primitives, the first with its measured figures.
@@ -116,13 +118,17 @@ a diagonal step.
 
 ## The block and its benches
 
-`uwb_timing` so far holds the delay line (a plain buffer and seven
-`uwb_delay_cell` units, taps `tap0` to `tap7`), the trim bias DAC, and the two
-8:1 tap muxes below the line, each a tree of seven `mux_leaf` cells with its
-select complements. Its ports are `din`, `trim[2:0]`, `sel1[2:0]`,
-`sel2[2:0]`, `vdd` and `vss`, and the inner nets `tap0` to `tap7`, `vbn`,
-`vbp`, `t1` and `t2` (the mux outputs) are labelled in the top cell. The AND
-gate, its select compare and the pulse buffers are not placed yet. The `delay` bench
+`uwb_timing` holds the delay line (a plain buffer and eight `uwb_delay_cell`
+units, taps `tap0` to `tap7` after each unit), the trim bias DAC, the
+two 8:1 tap muxes below the line, each a tree of seven `mux_leaf` cells with
+its select complements, the select compare in the free ends of the mux rows,
+and the gate row: the AND gate with its restore and delay inverters, the hold
+leaf and two pulse buffers. Its ports are `din`, `trim[2:0]`, `sel1[2:0]`,
+`sel2[2:0]`, `pulse`, `vdd` and `vss`, and the inner nets `tap0` to `tap7`,
+`vbn`, `vbp`, `t1` and `t2` (the mux outputs) are labelled in the top cell.
+The second buffer's output, the future ladder input, carries no label. The
+document "uwb_timing datasheet" in `doc/` describes the block's use and
+figures. The `delay` bench
 (`benches/delay.sch`) measures row 1 of the specification on the extracted
 block at trim codes 7 and 0, and `benches/unit_delay.py` picks its figures.
 `benches/delay/look.sh CORNER` reruns the bench's deck from a sign-off run,
