@@ -256,13 +256,13 @@ C {lab_pin.sym} 2080 950 0 0 {name=l_t2_inv2_in sig_type=std_logic lab=sel2[2]}
 C {lab_pin.sym} 2240 950 0 1 {name=l_t2_inv2_out sig_type=std_logic lab=t2_sel2b}
 C {lab_pin.sym} 2160 910 0 0 {name=l_t2_inv2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2160 1010 0 0 {name=l_t2_inv2_vss sig_type=std_logic lab=vss}
-C {uwb_delay_cell.sym} 1920 0 0 0 {name=xu0}
-C {lab_pin.sym} 1840 -20 0 0 {name=l_u0_in sig_type=std_logic lab=line_in}
-C {lab_pin.sym} 1840 0 0 0 {name=l_u0_vbn sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1840 20 0 0 {name=l_u0_vbp sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2000 -20 0 1 {name=l_u0_out sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1920 -60 0 0 {name=l_u0_vdd sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920 60 0 0 {name=l_u0_vss sig_type=std_logic lab=vss}
+C {uwb_delay_cell.sym} 2160 0 0 0 {name=xu0}
+C {lab_pin.sym} 2080 -20 0 0 {name=l_u0_in sig_type=std_logic lab=line_in}
+C {lab_pin.sym} 2080 0 0 0 {name=l_u0_vbn sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2080 20 0 0 {name=l_u0_vbp sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2240 -20 0 1 {name=l_u0_out sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 2160 -60 0 0 {name=l_u0_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2160 60 0 0 {name=l_u0_vss sig_type=std_logic lab=vss}
 T {Select compare} -80 1140 0 0 0.4 0.4 {}
 C {uwb_mux_leaf_min.sym} 0 1280 0 0 {name=xcmp_gt0}
 C {lab_pin.sym} -80 1250 0 0 {name=l_cmp_gt0_a sig_type=std_logic lab=t1_sel0b}
