@@ -215,6 +215,12 @@ def nan_fails():
     expect_failure("width_c0_k7 is not a number", *run(text=text))
 
 
+# The bench prints a failed window check as the width's name with a word after the measured value
+def window_check_word_fails():
+    for word in ("no_pulse_in_window", "cut_short", "tap_not_ready"):
+        expect_failure("width_c3_k2 is not a number", *run(text=log(neutral(), extra=f"width_c3_k2 = {word}")))
+
+
 def duplicate_fails():
     expect_failure("width_c6_k2 given twice", *run(text=log(neutral(), extra="width_c6_k2 = 9.2e-09")))
 
@@ -268,6 +274,7 @@ suite.case("missing width fails", missing_width_fails)
 suite.case("garbled number fails", garbled_number_fails)
 suite.case("garbled trailer fails", garbled_trailer_fails)
 suite.case("nan fails", nan_fails)
+suite.case("window check word after its width fails", window_check_word_fails)
 suite.case("duplicate fails", duplicate_fails)
 suite.case("zero width fails", zero_width_fails)
 suite.case("negative width fails", negative_width_fails)
