@@ -45,29 +45,31 @@ C {lab_pin.sym} 300 170 0 0 {name=l_vsel2_0_p sig_type=std_logic lab=sel2_0}
 C {lab_pin.sym} 300 230 0 0 {name=l_vsel2_0_m sig_type=std_logic lab=0}
 C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 * Defaults for a run outside signoff, which sets vdd itself
-.param vdd=1.2 code=7 unit=0.19n high=1.6n low=0.6n start=0.5n edge=20p steps=1500
+.param vdd=1.2 code=7 unit=0.19n high=2n low=2n start=0.5n edge=20p steps=2000
 
 * Window edges
-* Window k holds din high for k + 1/2 units and low for k + 1 units, each part with its margin.
-* At ss, -40 C the mux and gate paths take up to 1.6 ns, and the pulse must end before tap0
-* is back high. Only tap0 and tap k take part in the pulse, and tap k + 1 is back high before
-* the next one. sel2 steps to k halfway through the low part of window k - 1, while tap0 is high.
-.param r1=\{start\} f1=\{r1 + 1.5*unit + high\}
-.param r2=\{f1 + 2*unit + low\} f2=\{r2 + 2.5*unit + high\} s2=\{(f1 + r2)/2\}
-.param r3=\{f2 + 3*unit + low\} f3=\{r3 + 3.5*unit + high\} s3=\{(f2 + r3)/2\}
-.param r4=\{f3 + 4*unit + low\} f4=\{r4 + 4.5*unit + high\} s4=\{(f3 + r4)/2\}
-.param r5=\{f4 + 5*unit + low\} f5=\{r5 + 5.5*unit + high\} s5=\{(f4 + r5)/2\}
-.param r6=\{f5 + 6*unit + low\} f6=\{r6 + 6.5*unit + high\} s6=\{(f5 + r6)/2\}
-.param r7=\{f6 + 7*unit + low\} f7=\{r7 + 7.5*unit + high\} s7=\{(f6 + r7)/2\}
-.param stop=\{f7 + unit + low\}
+* Window k holds din high for k + 2 units and low for k + 2 units, each part with its margin.
+* On the extracted block at ss, -40 C a pulse starts up to 1.6 ns after din rises, and it must
+* end before tap0 is back high. Only tap0 and tap k take part in the pulse, and tap k + 1 and
+* the mux output after it are back high before the next one. sel2 steps to k halfway through
+* the low part of window k - 1, while tap0 is high.
+.param r1=\{start\} f1=\{r1 + 3*unit + high\}
+.param r2=\{f1 + 4*unit + low\} f2=\{r2 + 4*unit + high\} s2=\{(f1 + r2)/2\}
+.param r3=\{f2 + 5*unit + low\} f3=\{r3 + 5*unit + high\} s3=\{(f2 + r3)/2\}
+.param r4=\{f3 + 6*unit + low\} f4=\{r4 + 6*unit + high\} s4=\{(f3 + r4)/2\}
+.param r5=\{f4 + 7*unit + low\} f5=\{r5 + 7*unit + high\} s5=\{(f4 + r5)/2\}
+.param r6=\{f5 + 8*unit + low\} f6=\{r6 + 8*unit + high\} s6=\{(f5 + r6)/2\}
+.param r7=\{f6 + 9*unit + low\} f7=\{r7 + 9*unit + high\} s7=\{(f6 + r7)/2\}
+.param stop=\{f7 + 2*unit + low\}
 .csparam stop=\{stop\} steps=\{steps\}
 .csparam rise1=\{r1\} rise2=\{r2\} rise3=\{r3\} rise4=\{r4\} rise5=\{r5\} rise6=\{r6\} rise7=\{r7\}
 .csparam fall1=\{f1\} fall2=\{f2\} fall3=\{f3\} fall4=\{f4\} fall5=\{f5\} fall6=\{f6\} fall7=\{f7\}
 .csparam close1=\{r2\} close2=\{r3\} close3=\{r4\} close4=\{r5\} close5=\{r6\} close6=\{r7\} close7=\{stop\}
 
 * Widths at vdd/2 on pulse, one transient per trim code
-* unit bounds the slowest unit of a code over the corners, with about 20 % to spare.
-* At 1500 steps a transient gives the row's figures within 20 ps of 8000 steps at tt.
+* unit bounds the slowest unit of a code over the corners, and the checks below fail a slower one.
+* At code 7 the widths come within 13 ps of a start from rest with a 12.5 ps step. Fewer steps
+* move the widths at the slow codes by up to 0.8 ns, and take the fast codes off by up to 0.2 ns.
 * A check that fails prints the width again as a word, which the reader refuses as no number.
 .control
 set num_threads=1
