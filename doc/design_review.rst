@@ -46,7 +46,8 @@ concerns does not exist in this repository, and its row stays on
        the least possible worst step is 1.61 (law model in ``benches/bias``).
        The block is judged on the width rows of the specification.
      - Width study of document "Delay line" (``benches/bias/run.sh``, size set
-       ``chosen``); ``width`` bench not built yet.
+       ``chosen``); the ``width`` bench on the extracted block (document
+       "uwb_timing datasheet", section "Pulse width").
    * - R3
      - DAC switches cannot raise VBN, or the code comes out inverted.
      - high
@@ -81,8 +82,11 @@ concerns does not exist in this repository, and its row stays on
    * - R8
      - A metal short across the ladder crashes the edge bench.
      - high
-     - Separate buffers for ``pulse`` and the ladder; not built yet.
-     - Not built yet (faulted extraction, ``shorted_gate_resistor`` faults).
+     - Separate buffers for ``pulse`` and the ladder input after the hold
+       leaf, built in the block's gate row. The ladder input carries no label.
+       The ladder is not built yet.
+     - LVS of the block; the faults with the ladder are not built yet
+       (faulted extraction, ``shorted_gate_resistor`` fault).
    * - R9
      - The ring rule either fails clean delay cells or misses the ring fault.
      - high
@@ -96,7 +100,10 @@ concerns does not exist in this repository, and its row stays on
    * - R10
      - Benches do not fit the CI limit with the carrier on everywhere.
      - high
-     - Carrier-off benches with their own step limit; no bench is built yet.
+     - Carrier-off benches with step limits by count: the ``delay`` bench caps
+       the step at a 2000th of each window, and the ``width`` bench runs one
+       transient of 2000 steps for each code. The carrier-on benches are not
+       built yet.
      - The CI time of each landing, in the closing notes.
    * - R11
      - The slowest code was budgeted at the wrong corner.
@@ -137,8 +144,10 @@ Second review of the plan
        the earlier tap falls first and the switch passes a burst of
        (sel1 - sel2) units; with sel1 equal to sel2 the inverter delay leaves a
        glitch on the rising edge.
-     - The AND gate must hold its output at ``vss`` unless sel2 is above sel1,
-       by a static compare of the selects. Not built yet; the rule stands in
-       the ``mux_leaf`` row of ``signoff/pending``.
-     - Not built yet: a run of all 64 select pairs over both ``din`` edges that
-       fails on any unwanted pulse.
+     - A static compare of the selects (three equality and three
+       greater-than leaves with two inverters) holds the gate output at
+       ``vss`` through a hold leaf unless sel2 is above sel1. Built in the
+       block, in the free ends of the mux rows.
+     - The pair bench of ``benches/cases`` (all 64 select pairs over both
+       ``din`` edges at code 7) on the extracted block; document
+       "uwb_timing datasheet", section "Special cases".

@@ -283,11 +283,34 @@ ran at tt on 2026-12-22 with
 The first pulse at code 0 is 32 ps shorter than the later two, and no fourth
 pulse follows the third (``pulse`` stays below 1 uV after it).
 
+In the block
+------------
+
+The block builds the chosen arrangement from the project's cells, so its
+inverters are unstarved ``delay_cell`` stages with their starving devices at
+the rails, not the plain inverters of the study. The restore inverters of
+size r are ``uwb_inverter_small`` (0.75/1.5 um over a starving pair twice as
+wide, about 0.5/1 um on its own), and those of size 2r are ``uwb_inverter``
+(about 1.2/2.4 um). The four delay inverters of the t2 path are
+``uwb_inverter_small``, the AND, always-on and hold leaves are
+``uwb_mux_leaf_gate`` (0.6/1.2 um in two fingers), the compare leaves
+``uwb_mux_leaf_min`` and its inverters ``uwb_inverter_small``. Each
+always-on leaf passes its a input with s at vdd and sb at vss, and its b
+input is held at vss. The gate and hold leaves take their data on b, from an
+abutted neighbour or a short jog, and ``vss`` on a.
+
+On the extracted block the paths are slower than in the study. The far taps
+reach the third mux level over up to 80 um of Metal4 through minimum first
+level gates, so the mux path from tap7 takes about twice as long as from
+tap1 (473 against 245 ps at tt, code 7, from tap to t2 at vdd/2, in a deck
+of the extracted block run by hand on 2026-12-22 and not kept), and the
+offset grows with k. The
+widths and offsets on the extracted block are in the document "uwb_timing
+datasheet".
+
 What was not run
 ----------------
 
 The attempts ran at tt only, and at codes 0 and 7 only. The pair bench ran
 at code 7 only and not at ss 125 C or ff -40 C, and the burst bench at tt
-only. There is no layout of the muxes, no extraction
-and no mismatch. The extra unit on tap0 changes the block's delay line, whose
-bias, area and floorplan were not looked at.
+only. These schematic runs have no wiring and no mismatch.

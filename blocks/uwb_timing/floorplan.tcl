@@ -433,7 +433,8 @@ ports {
     vss {pin u7.vss}
 }
 
-# Taps on the junction after each cell, the bias nets and the mux outputs
+# Taps on the junction after each cell, the bias nets, the mux outputs, the
+# compare enable and the gate output before the pulse buffers
 nets {
     tap0 {pin u0.out edge e}
     tap1 {pin u1.out edge e}
@@ -447,4 +448,6 @@ nets {
     vbp {strap vbp_line}
     t1 {pin t1_l3.y edge e}
     t2 {pin t2_l3.y edge e}
+    en {strap en}
+    gate {pin and_hold.y edge e}
 }
