@@ -48,18 +48,19 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 .param vdd=1.2 code=7 unit=0.19n high=2n low=1n start=0.5n edge=20p
 
 * Window edges
-* Window k holds din high for k + 2 units and low for k + 2 units, each part with its margin.
-* On the extracted block at ss, -40 C a pulse starts up to 1.6 ns after din rises, and it must
-* end before tap0 is back high. Only tap0 and tap k take part in the pulse, and tap k + 1 and
-* the mux output after it are back high before the next one. sel2 steps to k halfway through
-* the low part of window k - 1, while tap0 is high.
+* Window k holds din high for k + 2 units and then low for k + 5 units, each part with its
+* margin. On the extracted block at ss, -40 C a pulse starts up to 1.6 ns after din rises, and
+* it must end before tap0 is back high. Only tap0 and tap k take part in the pulse. At the slow
+* codes a starved unit charges the mux path behind it over about three units, so the low part
+* waits that long after tap k + 1 is back high. sel2 steps to k halfway through the low part of
+* window k - 1, while tap0 is high.
 .param r1=\{start\} f1=\{r1 + 3*unit + high\}
-.param r2=\{f1 + 4*unit + low\} f2=\{r2 + 4*unit + high\} s2=\{(f1 + r2)/2\}
-.param r3=\{f2 + 5*unit + low\} f3=\{r3 + 5*unit + high\} s3=\{(f2 + r3)/2\}
-.param r4=\{f3 + 6*unit + low\} f4=\{r4 + 6*unit + high\} s4=\{(f3 + r4)/2\}
-.param r5=\{f4 + 7*unit + low\} f5=\{r5 + 7*unit + high\} s5=\{(f4 + r5)/2\}
-.param r6=\{f5 + 8*unit + low\} f6=\{r6 + 8*unit + high\} s6=\{(f5 + r6)/2\}
-.param r7=\{f6 + 9*unit + low\} f7=\{r7 + 9*unit + high\} s7=\{(f6 + r7)/2\}
+.param r2=\{f1 + 6*unit + low\} f2=\{r2 + 4*unit + high\} s2=\{(f1 + r2)/2\}
+.param r3=\{f2 + 7*unit + low\} f3=\{r3 + 5*unit + high\} s3=\{(f2 + r3)/2\}
+.param r4=\{f3 + 8*unit + low\} f4=\{r4 + 6*unit + high\} s4=\{(f3 + r4)/2\}
+.param r5=\{f4 + 9*unit + low\} f5=\{r5 + 7*unit + high\} s5=\{(f4 + r5)/2\}
+.param r6=\{f5 + 10*unit + low\} f6=\{r6 + 8*unit + high\} s6=\{(f5 + r6)/2\}
+.param r7=\{f6 + 11*unit + low\} f7=\{r7 + 9*unit + high\} s7=\{(f6 + r7)/2\}
 .param stop=\{f7 + 2*unit + low\}
 .csparam stop=\{stop\}
 .csparam rise1=\{r1\} rise2=\{r2\} rise3=\{r3\} rise4=\{r4\} rise5=\{r5\} rise6=\{r6\} rise7=\{r7\}
@@ -68,14 +69,14 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 
 * Widths at vdd/2 on pulse, one transient per trim code
 * unit bounds the slowest unit of a code over the corners, and the checks below fail a slower one.
-* steps holds the step count of each code's transient, more at the fast codes, where the
-* least step lies. At 2000 steps the code 7 widths came within 13 ps of a start from rest with
-* a 12.5 ps step.
+* steps holds the step count of each code's transient. At 2000 steps the code 7 widths came
+* within 13 ps of a start from rest with a 12.5 ps step, and at 800 one transient at tt stopped
+* on a time step too small.
 * A check that fails prints the width again as a word, which the reader refuses as no number.
 .control
 set num_threads=1
 compose bound values 3.4e-9 2.2e-9 1.25e-9 1.06e-9 0.83e-9 0.55e-9 0.35e-9 0.19e-9
-compose steps values 800 800 800 800 1000 1200 1500 2000
+compose steps values 2000 2000 2000 2000 2000 2000 2000 2000
 
 foreach code 0 1 2 3 4 5 6 7
   let now = bound[$code]
