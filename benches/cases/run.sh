@@ -10,6 +10,7 @@ export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 run=${RUN_DIR:-/tmp/runs/cases}
 jobs=${JOBS:-3}
 gate=${GATE:-gate}
+codes=${CODES:-0 7}
 [ "$jobs" -le 3 ] || { echo "run.sh: at most 3 ngspice runs at a time" >&2; exit 1; }
 [ $# -ge 3 ] || { echo "$usage" >&2; exit 1; }
 bench=$1 netlist=$2 cor=$3
@@ -103,7 +104,7 @@ case $bench in
     for group in 0 1 2 3 4 5 6 7; do cases+=("group=$group${*:+ $*}"); done ;;
   burst)
     defaults="steps=30000 period=100n high=50n"
-    for code in 0 7; do cases+=("code=$code${*:+ $*}"); done ;;
+    for code in $codes; do cases+=("code=$code${*:+ $*}"); done ;;
 esac
 export defaults
 printf '%s\n' "${cases[@]}" | xargs -P "$jobs" -L 1 bash -c 'runcase "$@"' _
