@@ -124,6 +124,7 @@ leaves with the same function (`xcmp_eq1`, `xcmp_eq2`, `xand_sb`, `xand_a`).
 | pairs, `extracted`, tt, code 7 | `pairs NETLIST tt` | all 256 checks pass |
 | burst, `extracted`, tt | `burst NETLIST tt` | three pulses at both codes, no fourth |
 | burst, `extracted`, ssc, code 7 | `burst NETLIST ssc` with `CODES=7` | three pulses, no fourth |
+| burst, `schematic-1c6c60c`, tt, code 7 | `burst NETLIST tt` with `CODES=7` | three pulses, no fourth, every figure the same as for `repaired` |
 
 ## Results
 
@@ -174,7 +175,8 @@ of the schematic at tt and 1.9 times at ssc.
 ## What was not run
 
 The pair bench did not run on the extracted block at ssc and ffh, nor on the
-schematic netlist of 1c6c60c, for which `repaired` stands in. At code 0 it ran at ssc only, on `repaired`, and
+schematic netlist of 1c6c60c, for which `repaired` stands in. That netlist
+ran only the burst at tt, code 7. At code 0 it ran at ssc only, on `repaired`, and
 codes 1 to 6 did not run. The burst did not run on the extracted block at ffh
 or at ssc, code 0, and it ran with `din` high for 50 ns of each 100 ns
 only. Mismatch, supply noise, loads other than 20 fF, `din` edges
