@@ -61,3 +61,17 @@ the line's delay (eight units and about 2 ns). The taps then all sit at one
 level, the gate's inputs agree, and a change of the selects makes no pulse.
 After a change of the code, allow 100 ns for the bias nets to settle before
 you time a pulse (document "Delay line", section "Start-up").
+
+Layout
+------
+
+The block is 132.71 um by 55.60 um (7378.7 um\ :sup:`2`, from
+``build/footprint/uwb_timing.tcl``), against the stretch row of 3000
+um\ :sup:`2`. It stands in six p-tap rings, from the top: the reference
+cell of the bias DAC, the bias group, the delay line, mux t1 with the
+equality half of the select compare, mux t2 with the greater-than half, and
+the gate row with the AND gate, the hold leaf and the pulse buffers. The
+ports ``sel1[2:0]``, ``sel2[2:0]`` and ``trim[2:0]`` are labelled on Metal3
+at the west edge, ``din`` on the buffer's input pin, and ``pulse`` on the
+output pin of its buffer in the gate row. The floorplan is
+``blocks/uwb_timing/floorplan.tcl``. A LEF view is not written yet.

@@ -80,6 +80,46 @@ def check(lines, where):
         raise Failure(f"{where}: a pin touches no wire or label on {', '.join(open_pins)}")
 
 
+def labels(schematic):
+    """Return the net names that the schematic's pin and label symbols give."""
+    with open(schematic) as handle:
+        text = handle.read()
+    found = re.findall(r"(?m)^C \{(?:lab_pin|lab_wire|ipin|opin|iopin)\.sym\} .*?\blab=([^\s}]+)", text)
+    return set(found)
+
+
+def clashes(schematic):
+    """Fail where a label sits on a wire or another label of a different name."""
+    with open(schematic) as handle:
+        text = handle.read()
+    number = r"(-?\d+(?:\.\d+)?)"
+    pins = [(float(x), float(y), name) for x, y, name in
+            re.findall(r"(?m)^C \{(?:lab_pin|lab_wire|ipin|opin|iopin)\.sym\} " + number + " " + number +
+                       r" .*?\blab=([^\s}]+)", text)]
+    wires = [(float(x0), float(y0), float(x1), float(y1), name) for x0, y0, x1, y1, name in
+             re.findall(r"(?m)^N " + " ".join([number] * 4) + r" \{[^}]*?\blab=([^\s}]+)", text)]
+    found = set()
+    for index, (x, y, name) in enumerate(pins):
+        for other_x, other_y, other in pins[index + 1:]:
+            if (x, y) == (other_x, other_y) and name != other:
+                found.add(f"{' and '.join(sorted((name, other)))} at ({x:g}, {y:g})")
+        for x0, y0, x1, y1, other in wires:
+            on = min(x0, x1) <= x <= max(x0, x1) and min(y0, y1) <= y <= max(y0, y1) and (x0 == x1 or y0 == y1)
+            if on and name != other:
+                found.add(f"{' and '.join(sorted((name, other)))} at ({x:g}, {y:g})")
+    if found:
+        raise Failure(f"labels of two names meet: {'; '.join(sorted(found))}")
+
+
+def merged(names, lines):
+    """Fail when a label names no net of the netlist, as when two labels meet on one pin."""
+    words = {word for line in lines for word in line.split()}
+    lost = sorted(name for name in names if name not in words)
+    if lost:
+        raise Failure(f"label {', '.join(lost)} names no net of the netlist; "
+                      "two different labels may meet on one net")
+
+
 def netlist(schematic, lvs):
     """Return the schematic's own level: one .subckt with lvs, else the deck without subcircuits."""
     name = os.path.splitext(os.path.basename(schematic))[0]
@@ -97,6 +137,8 @@ def netlist(schematic, lvs):
     body = [line for line in body if not re.match(r"^(\* expanding |\*\* (sym|sch)_path:)", line)]
     body = [line for index, line in enumerate(body) if line.strip() or index and body[index - 1].strip()]
     check(body, relative)
+    clashes(schematic)
+    merged(labels(schematic), body)
     kept = "\n".join([title, *body]).rstrip() + "\n"
     if not lvs and not re.search(r"(?m)^\.end\s*$", kept):
         kept += ".end\n"

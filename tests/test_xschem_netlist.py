@@ -65,6 +65,14 @@ def open_pin_fails():
     expect_failure("touches no wire or label on xsecond", *run("open_pin.sch"))
 
 
+def merged_labels_fail():
+    expect_failure("labels of two names meet: b and d at (160, -20)", *run("merged_labels.sch"))
+
+
+def label_on_wire_fails():
+    expect_failure("labels of two names meet: b and e", *run("label_on_wire.sch"))
+
+
 def garbled_schematic_fails():
     expect_failure("no instance", *run("garbled.sch"))
 
@@ -94,6 +102,8 @@ suite.case("block netlist keeps its own level", block_level_only)
 suite.case("bench deck drops the subcircuits", bench_without_subcircuits)
 suite.case("missing symbol fails", missing_symbol_fails)
 suite.case("open pin fails", open_pin_fails)
+suite.case("two labels on one net fail", merged_labels_fail)
+suite.case("label on a wire of another name fails", label_on_wire_fails)
 suite.case("garbled schematic fails", garbled_schematic_fails)
 suite.case("missing schematic fails", missing_schematic_fails)
 suite.case("unclosed subcircuit fails", unclosed_subcircuit_fails)

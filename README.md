@@ -133,7 +133,13 @@ figures. The `delay` bench
 block at trim codes 7 and 0, and `benches/unit_delay.py` picks its figures.
 `benches/delay/look.sh CORNER` reruns the bench's deck from a sign-off run,
 reads the tap crossings from the written waveform, and compares them with
-the measured ones. The documents "Delay line" and "Delay cell" in `doc/` give
+the measured ones. The `width` bench (`benches/width.sch`) measures row 2
+on the extracted block: every trim code and k = 1 to 7 with sel1 = 0, one
+transient per code, and `benches/width.py` picks the least step and the
+widths nearest 0.5, 1 and 2 ns. `benches/cases/run.sh` runs the special
+cases (select pairs over both `din` edges, back-to-back ones) on any netlist
+of the block, and `benches/cases/cases.py` checks them.
+The documents "Delay line" and "Delay cell" in `doc/` give
 the design and its figures.
 
 ## Own checks
