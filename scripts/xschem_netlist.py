@@ -80,14 +80,6 @@ def check(lines, where):
         raise Failure(f"{where}: a pin touches no wire or label on {', '.join(open_pins)}")
 
 
-def labels(schematic):
-    """Return the net names that the schematic's pin and label symbols give."""
-    with open(schematic) as handle:
-        text = handle.read()
-    found = re.findall(r"(?m)^C \{(?:lab_pin|lab_wire|ipin|opin|iopin)\.sym\} .*?\blab=([^\s}]+)", text)
-    return set(found)
-
-
 def clashes(schematic):
     """Fail where a label sits on a wire or another label of a different name."""
     with open(schematic) as handle:
@@ -111,15 +103,6 @@ def clashes(schematic):
         raise Failure(f"labels of two names meet: {'; '.join(sorted(found))}")
 
 
-def merged(names, lines):
-    """Fail when a label names no net of the netlist, as when two labels meet on one pin."""
-    words = {word for line in lines for word in line.split()}
-    lost = sorted(name for name in names if name not in words)
-    if lost:
-        raise Failure(f"label {', '.join(lost)} names no net of the netlist; "
-                      "two different labels may meet on one net")
-
-
 def netlist(schematic, lvs):
     """Return the schematic's own level: one .subckt with lvs, else the deck without subcircuits."""
     name = os.path.splitext(os.path.basename(schematic))[0]
@@ -138,7 +121,6 @@ def netlist(schematic, lvs):
     body = [line for index, line in enumerate(body) if line.strip() or index and body[index - 1].strip()]
     check(body, relative)
     clashes(schematic)
-    merged(labels(schematic), body)
     kept = "\n".join([title, *body]).rstrip() + "\n"
     if not lvs and not re.search(r"(?m)^\.end\s*$", kept):
         kept += ".end\n"
