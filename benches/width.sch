@@ -45,7 +45,7 @@ C {lab_pin.sym} 300 170 0 0 {name=l_vsel2_0_p sig_type=std_logic lab=sel2_0}
 C {lab_pin.sym} 300 230 0 0 {name=l_vsel2_0_m sig_type=std_logic lab=0}
 C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 * Defaults for a run outside signoff, which sets vdd itself
-.param vdd=1.2 code=7 unit=0.19n high=2n low=1n start=0.5n edge=20p
+.param vdd=1.2 code=7 unit=0.19n high=2n low=2n start=0.5n edge=20p
 
 * Window edges
 * Window k holds din high for k + 2 units and then low for k + 5 units, each part with its
