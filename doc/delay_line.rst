@@ -410,9 +410,10 @@ What was not run
 The schematic tables above have no wiring, no extraction and no mismatch, and
 replace the AND gate by its inverter offset. The start-up cases ran at tt,
 ss -40 C and ff 125 C, not at ss 125 C or ff -40 C. The layout's 16-finger
-scaling switch is not in the schematic bench. The extracted block was run
-only at codes 7 and 0 with all selects at 0 V, without mismatch, and with the
-muxes only at ss, -40 C and ff, 125 C. The
-``width`` bench is not built yet. The bias nets are held at code 7 only
-through the mirror legs (vbp) and the one-finger PMOS copy (vbn), with no
-decoupling, and the coupling of the taps into them was not measured apart.
+scaling switch is not in the schematic bench. The ``delay`` bench runs
+the extracted block only at codes 7 and 0 with all selects at 0 V, without
+mismatch. The ``width`` bench covers every code on the extracted block
+(document "uwb_timing datasheet"). The bias nets have no decoupling. The
+switching line kicks them, so at the slow codes a unit depends on the edges
+before it (document "uwb_timing datasheet", section "Pattern dependence"),
+and the coupling of the taps into them was not measured apart.

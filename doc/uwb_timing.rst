@@ -75,3 +75,222 @@ ports ``sel1[2:0]``, ``sel2[2:0]`` and ``trim[2:0]`` are labelled on Metal3
 at the west edge, ``din`` on the buffer's input pin, and ``pulse`` on the
 output pin of its buffer in the gate row. The floorplan is
 ``blocks/uwb_timing/floorplan.tcl``. A LEF view is not written yet.
+
+Pulse width
+-----------
+
+The width is measured at vdd/2 on ``pulse`` by the ``width`` bench
+(``benches/width.sch``) on the extracted block, for every code and k = 1 to 7
+with sel1 = 0. A transient per code sends one rising ``din`` edge for each k,
+with sel2 stepped while ``din`` is low. The table gives the widths at tt,
+1.2 V, 27 C from the ``signoff run signoff/uwb_timing.toml`` of commit 3afcf40 on 2026-12-22
+(``build/signoff/uwb_timing/spec/width/tt/run.log``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - k = 1 (ns)
+     - k = 2 (ns)
+     - k = 3 (ns)
+     - k = 4 (ns)
+     - k = 5 (ns)
+     - k = 6 (ns)
+     - k = 7 (ns)
+   * - 0
+     - 1.763
+     - 4.082
+     - 5.623
+     - 8.264
+     - 9.663
+     - 11.425
+     - 12.490
+   * - 1
+     - 1.365
+     - 2.838
+     - 3.746
+     - 5.456
+     - 6.247
+     - 7.581
+     - 8.234
+   * - 2
+     - 0.836
+     - 1.710
+     - 2.209
+     - 3.235
+     - 3.616
+     - 4.424
+     - 4.785
+   * - 3
+     - 0.764
+     - 1.475
+     - 1.877
+     - 2.731
+     - 3.051
+     - 3.777
+     - 4.038
+   * - 4
+     - 0.635
+     - 1.200
+     - 1.511
+     - 2.181
+     - 2.425
+     - 3.004
+     - 3.197
+   * - 5
+     - 0.495
+     - 0.874
+     - 1.083
+     - 1.529
+     - 1.705
+     - 2.099
+     - 2.242
+   * - 6
+     - 0.398
+     - 0.657
+     - 0.798
+     - 1.112
+     - 1.236
+     - 1.507
+     - 1.611
+   * - 7
+     - 0.318
+     - 0.496
+     - 0.579
+     - 0.804
+     - 0.872
+     - 1.052
+     - 1.115
+
+At code 7 the width steps by one unit plus the difference of the mux paths
+of the two taps. The odd taps reach the first mux level through a faster
+path than the even taps, so the steps from an odd to an even k are larger
+than those from an even to an odd k. The least step lies at code 7 at every
+corner.
+
+Specification
+-------------
+
+The binding rows 1 and 2 on the extracted block at the five corners of the
+specification, from the same run (``build/signoff/uwb_timing/spec/values.csv``
+and the output of ``benches/width.py`` in each width run folder). A setting is
+written (code, k).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unit_fast_ns (ps), at most 150
+     - unit_slow_ns (ns), at least 0.8
+     - min_step_ns (ps) at (code, lower k), at least 1
+     - best_500ps_ns (ns), 0.45 to 0.55
+     - best_1ns_ns (ns), 0.9 to 1.1
+     - best_2ns_ns (ns), 1.8 to 2.2
+   * - tt, 1.2 V, 27 C
+     - 88.5
+     - 1.612
+     - 62.8 at (7, 6)
+     - 0.496 at (7, 2)
+     - 1.052 at (7, 6)
+     - 2.099 at (5, 6)
+   * - ss, 1.08 V, -40 C
+     - 144.6
+     - 2.994
+     - 88.3 at (7, 4)
+     - 0.543 at (7, 1)
+     - 0.970 at (7, 3)
+     - 1.974 at (6, 4)
+   * - ss, 1.08 V, 125 C
+     - 142.1
+     - 1.911
+     - 79.4 at (7, 6)
+     - 0.527 at (7, 1)
+     - 1.032 at (6, 2)
+     - 2.012 at (3, 2)
+   * - ff, 1.32 V, -40 C
+     - 57.4
+     - 1.287
+     - 39.6 at (7, 6)
+     - 0.522 at (3, 1)
+     - 1.025 at (6, 6)
+     - 2.003 at (3, 4)
+   * - ff, 1.32 V, 125 C
+     - 62.7
+     - 1.200
+     - 42.6 at (7, 6)
+     - 0.517 at (3, 1)
+     - 1.015 at (5, 4)
+     - 2.008 at (3, 5)
+
+Rows 3 to 6 (the switch gate's edges, the isolation, the side lobe and the
+supply current) need the gate ladder, the RF switch and their benches, which
+are not built yet, and stand on ``signoff/pending``.
+
+Special cases
+-------------
+
+The special cases ran with ``benches/cases/run.sh`` and were checked with
+``benches/cases/cases.py`` (document ``benches/cases/README.md`` gives the
+benches). The pair bench runs all 64 select pairs over both ``din`` edges at
+code 7, with ``pulse`` loaded by 20 fF. The extracted runs at tt used an
+extraction of an earlier layout of the same circuit, which LVS matched to
+the schematic, and the run at ss -40 C the extraction of the present layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What ``pulse`` does
+     - Largest excursion at ``pulse``, extracted, tt / ss -40 C
+   * - k = 0 (sel1 = sel2)
+     - no pulse on either ``din`` edge; the compare holds the gate at
+       ``vss``
+     - 105 uV / 79 uV
+   * - sel1 greater than sel2
+     - no pulse on either ``din`` edge
+     - 121 uV / 90 uV
+   * - ``din`` falling, sel2 greater than sel1
+     - no pulse; the taps rise in turn and NOT t1 AND t2 stays low
+     - 3.3 uV / 1.9 uV
+   * - back-to-back ones at 10 Mb/s
+     - one pulse per one, none while ``din`` is low
+     - see below
+
+At ss -40 C the deck of sel1 = 0 stopped at its operating point (time step
+too small at the source node of the b1 output leg of the bias reference), so
+those figures cover sel1 = 1 to 7, 56 of the 64 pairs, read from the run
+logs by a short script that was not kept. Every wanted pulse of those pairs
+reached 1.11 V at ``pulse``, and the gate node stayed below 20 mV where no
+pulse was wanted. At schematic level all 256 checks passed at tt, ss -40 C
+and ff 125 C.
+
+Three ones at 10 Mb/s (a rising ``din`` edge every 100 ns, ``din`` high for
+50 ns) with sel1 = 0 and sel2 = 7 give three pulses and no fourth. On the
+extracted block at tt the widths are 1.107 ns three times at code 7, and
+12.182, 12.322 and 12.322 ns at code 0, where the first pulse is 140 ps
+shorter. At ss -40 C, code 7, they are 1.934 ns three times. The 10 to 90 %
+edges at ``pulse`` into 20 fF are 80 to 84 ps at tt and 117 ps at ss -40 C.
+
+Pattern dependence
+------------------
+
+At the slow codes the width depends on what the line did before. The bias
+nets vbn and vbp have no decoupling, and the switching units kick them, so
+a unit is slower after a run of edges. On the extracted block at ss -40 C,
+code 0, a single ``din`` edge from rest gives k = 1, 2 and 7 widths of 3.67,
+7.60 and 23.90 ns (seven block instances in one deck, run by hand on
+2026-12-22 and not kept). The width bench gives 3.69, 8.43 and 25.14 ns
+for the same settings, after the windows of the smaller k, and earlier
+windowings of the bench differed from it by up to 2 ns at code 0. At code 7,
+where the bias nets sit at the rails, the width bench and the single edge
+agree within 4 ps. Decoupling on vbn and vbp is the planned cure.
+
+What was not measured
+---------------------
+
+Rows 3 to 6 wait for the ladder, the switch and their benches. No mismatch
+ran, so the stretch row of the width's spread is not measured. The special
+cases on the extracted block ran at tt and ss -40 C only, and the pair bench
+at code 7 only. The start-up after a supply ramp is given for the bias DAC
+alone (document "Delay line"). There is no LEF view and no behavioural
+model yet.
