@@ -76,7 +76,7 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
 compose bound values 3.4e-9 2.2e-9 1.25e-9 1.06e-9 0.83e-9 0.55e-9 0.35e-9 0.19e-9
-compose steps values 2000 2000 2000 2000 2000 2000 2000 2000
+compose steps values 1500 1500 1500 1500 1500 1500 1500 1500
 
 foreach code 0 1 2 3 4 5 6 7
   let now = bound[$code]
