@@ -69,9 +69,9 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 
 * Widths at vdd/2 on pulse, one transient per trim code
 * unit bounds the slowest unit of a code over the corners, and the checks below fail a slower one.
-* steps holds the step count of each code's transient. At 2000 steps the code 7 widths came
-* within 13 ps of a start from rest with a 12.5 ps step, and at 800 one transient at tt stopped
-* on a time step too small.
+* steps holds the step count of each code's transient. At 1500 steps the code 7 widths at
+* ss, -40 C came within 7 ps of a start from rest with a 12.5 ps step, and at 800 one
+* transient at tt stopped on a time step too small.
 * A check that fails prints the width again as a word, which the reader refuses as no number.
 .control
 set num_threads=1

@@ -102,7 +102,7 @@ concerns does not exist in this repository, and its row stays on
      - high
      - Carrier-off benches with step limits by count: the ``delay`` bench caps
        the step at a 2000th of each window, and the ``width`` bench runs one
-       transient of 2000 steps for each code. The carrier-on benches are not
+       transient of 1500 steps for each code. The carrier-on benches are not
        built yet.
      - The CI time of each landing, in the closing notes.
    * - R11

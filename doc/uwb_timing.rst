@@ -83,7 +83,8 @@ The width is measured at vdd/2 on ``pulse`` by the ``width`` bench
 (``benches/width.sch``) on the extracted block, for every code and k = 1 to 7
 with sel1 = 0. A transient per code sends one rising ``din`` edge for each k,
 with sel2 stepped while ``din`` is low. The table gives the widths at tt,
-1.2 V, 27 C from the ``signoff run signoff/uwb_timing.toml`` of commit 3afcf40 on 2026-12-22
+1.2 V, 27 C from ``signoff run signoff/uwb_timing.toml --only drc,lvs,pex,spec`` at
+commit cefebef on 2026-12-23
 (``build/signoff/uwb_timing/spec/width/tt/run.log``).
 
 .. list-table::
@@ -98,69 +99,69 @@ with sel2 stepped while ``din`` is low. The table gives the widths at tt,
      - k = 6 (ns)
      - k = 7 (ns)
    * - 0
-     - 1.763
-     - 4.082
+     - 1.873
+     - 3.985
      - 5.623
-     - 8.264
-     - 9.663
-     - 11.425
-     - 12.490
+     - 8.201
+     - 9.373
+     - 11.481
+     - 12.423
    * - 1
-     - 1.365
-     - 2.838
-     - 3.746
-     - 5.456
-     - 6.247
-     - 7.581
-     - 8.234
+     - 1.292
+     - 2.739
+     - 3.750
+     - 5.535
+     - 6.189
+     - 7.595
+     - 8.220
    * - 2
-     - 0.836
-     - 1.710
-     - 2.209
-     - 3.235
-     - 3.616
-     - 4.424
-     - 4.785
+     - 0.880
+     - 1.763
+     - 2.164
+     - 3.238
+     - 3.597
+     - 4.422
+     - 4.809
    * - 3
-     - 0.764
-     - 1.475
-     - 1.877
-     - 2.731
-     - 3.051
-     - 3.777
-     - 4.038
+     - 0.767
+     - 1.537
+     - 1.894
+     - 2.755
+     - 3.023
+     - 3.788
+     - 4.050
    * - 4
-     - 0.635
-     - 1.200
-     - 1.511
-     - 2.181
-     - 2.425
-     - 3.004
-     - 3.197
+     - 0.659
+     - 1.214
+     - 1.528
+     - 2.188
+     - 2.444
+     - 3.006
+     - 3.226
    * - 5
-     - 0.495
-     - 0.874
+     - 0.505
+     - 0.882
      - 1.083
-     - 1.529
-     - 1.705
-     - 2.099
-     - 2.242
+     - 1.538
+     - 1.719
+     - 2.109
+     - 2.250
    * - 6
-     - 0.398
-     - 0.657
-     - 0.798
-     - 1.112
-     - 1.236
-     - 1.507
-     - 1.611
+     - 0.406
+     - 0.661
+     - 0.801
+     - 1.122
+     - 1.241
+     - 1.517
+     - 1.616
    * - 7
-     - 0.318
-     - 0.496
-     - 0.579
-     - 0.804
-     - 0.872
-     - 1.052
-     - 1.115
+     - 0.322
+     - 0.502
+     - 0.583
+     - 0.810
+     - 0.879
+     - 1.062
+     - 1.127
 
 At code 7 the width steps by one unit plus the difference of the mux paths
 of the two taps. The odd taps reach the first mux level through a faster
@@ -189,38 +190,38 @@ written (code, k).
    * - tt, 1.2 V, 27 C
      - 88.5
      - 1.612
-     - 62.8 at (7, 6)
-     - 0.496 at (7, 2)
-     - 1.052 at (7, 6)
-     - 2.099 at (5, 6)
+     - 64.7 at (7, 6)
+     - 0.502 at (7, 2)
+     - 1.062 at (7, 6)
+     - 1.894 at (3, 3)
    * - ss, 1.08 V, -40 C
      - 144.6
      - 2.994
-     - 88.3 at (7, 4)
+     - 86.4 at (7, 4)
      - 0.543 at (7, 1)
-     - 0.970 at (7, 3)
-     - 1.974 at (6, 4)
+     - 0.973 at (7, 3)
+     - 1.979 at (6, 4)
    * - ss, 1.08 V, 125 C
      - 142.1
      - 1.911
-     - 79.4 at (7, 6)
-     - 0.527 at (7, 1)
-     - 1.032 at (6, 2)
-     - 2.012 at (3, 2)
+     - 82.1 at (7, 6)
+     - 0.529 at (7, 1)
+     - 1.038 at (6, 2)
+     - 2.010 at (3, 2)
    * - ff, 1.32 V, -40 C
      - 57.4
      - 1.287
-     - 39.6 at (7, 6)
-     - 0.522 at (3, 1)
-     - 1.025 at (6, 6)
-     - 2.003 at (3, 4)
+     - 49.7 at (7, 6)
+     - 0.527 at (7, 4)
+     - 1.038 at (3, 2)
+     - 1.986 at (3, 4)
    * - ff, 1.32 V, 125 C
      - 62.7
      - 1.200
-     - 42.6 at (7, 6)
-     - 0.517 at (3, 1)
-     - 1.015 at (5, 4)
-     - 2.008 at (3, 5)
+     - 46.4 at (7, 6)
+     - 0.518 at (3, 1)
+     - 0.975 at (3, 2)
+     - 2.031 at (3, 5)
 
 Rows 3 to 6 (the switch gate's edges, the isolation, the side lobe and the
 supply current) need the gate ladder, the RF switch and their benches, which
@@ -279,11 +280,11 @@ nets vbn and vbp have no decoupling, and the switching units kick them, so
 a unit is slower after a run of edges. On the extracted block at ss -40 C,
 code 0, a single ``din`` edge from rest gives k = 1, 2 and 7 widths of 3.67,
 7.60 and 23.90 ns (seven block instances in one deck, run by hand on
-2026-12-22 and not kept). The width bench gives 3.69, 8.43 and 25.14 ns
+2026-12-22 and not kept). The width bench gives 3.75, 8.46 and 25.11 ns
 for the same settings, after the windows of the smaller k, and earlier
 windowings of the bench differed from it by up to 2 ns at code 0. At code 7,
 where the bias nets sit at the rails, the width bench and the single edge
-agree within 4 ps. Decoupling on vbn and vbp is the planned cure.
+agree within 7 ps. Decoupling on vbn and vbp is the planned cure.
 
 What was not measured
 ---------------------
