@@ -231,8 +231,8 @@ Special cases
 -------------
 
 The special cases ran with ``benches/cases/run.sh`` and were checked with
-``benches/cases/cases.py`` (document ``benches/cases/README.md`` gives the
-benches). The pair bench runs all 64 select pairs over both ``din`` edges at
+``benches/cases/cases.py``, which the document "Edge cases of uwb_timing"
+describes. The pair bench runs all 64 select pairs over both ``din`` edges at
 code 7, with ``pulse`` loaded by 20 fF. The extracted runs at tt used an
 extraction of an earlier layout of the same circuit, which LVS matched to
 the schematic, and the run at ss -40 C the extraction of the present layout.
