@@ -7,7 +7,7 @@ The line's buffer inverts, so the taps fall on a rising ``din``, and the gate
 forms NOT t1 AND t2, which pulses on that edge. A static compare of the selects
 holds the gate output at ``vss`` unless sel2 is above sel1, and two buffers
 drive ``pulse`` and the ladder input ``gate_drive``. The netlist, sizes and
-benches are in ``benches/mux`` and its README.
+benches are in ``benches/mux``, described in the document "Tap muxes, AND gate and pulse buffers".
 
 In the chosen arrangement the block's buffer drives one more starved unit,
 whose output is tap0, so that every tap has the same starved edge. Each mux
