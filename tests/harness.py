@@ -23,6 +23,21 @@ def listed_misses():
     return misses
 
 
+def expect_failure(tool, reason, code, stdout, stderr):
+    """A post script stopped with exit 1 and named the reason, without a traceback."""
+    assert code == 1, f"exit {code}: {stdout.strip()}"
+    assert f"{tool}: FAIL" in stderr, stderr.strip()
+    assert reason in stderr, f"no '{reason}' in: {stderr.strip()}"
+    assert "Traceback" not in stderr, stderr.strip()
+
+
+def single_line(stdout, start):
+    """The one line of a report that begins with start."""
+    lines = [line for line in stdout.splitlines() if line.startswith(start)]
+    assert len(lines) == 1, f"no single '{start}' line in: {stdout.strip()}"
+    return lines[0]
+
+
 class Suite:
     """Runs named cases, prints each result and closes with the counts."""
 

@@ -5,7 +5,7 @@ import subprocess
 import sys
 import tempfile
 
-from harness import ROOT, Suite
+from harness import ROOT, Suite, expect_failure, single_line
 
 SCRIPT = os.path.join(ROOT, "benches", "cases", "cases.py")
 CASES = os.path.join(ROOT, "tests", "cases", "edge_cases")
@@ -101,25 +101,12 @@ def expect_pass(code, stdout, stderr):
     return stdout
 
 
-def expect_failure(reason, code, stdout, stderr):
-    assert code == 1, f"exit {code}: {stdout.strip()}"
-    assert "cases: FAIL" in stderr, stderr.strip()
-    assert reason in stderr, f"no '{reason}' in: {stderr.strip()}"
-    assert "Traceback" not in stderr, stderr.strip()
-
-
-def line_of(stdout, start):
-    lines = [line for line in stdout.splitlines() if line.startswith(start)]
-    assert len(lines) == 1, f"no single '{start}' line in: {stdout.strip()}"
-    return lines[0]
-
-
 def quiet_pairs_pass():
     stdout = expect_pass(*run_pairs(quiet()))
     assert stdout.strip().endswith("256 pairs checks, 0 failed"), stdout.strip()
     for start in ("k = 0, din rise: largest at pulse", "sel1 > sel2, din fall: largest at gate",
                   "sel2 > sel1, din fall: largest at pulse"):
-        line_of(stdout, start)
+        single_line(stdout, start)
 
 
 # The larger of two unequal excursions is named in each case, whichever pair holds it
@@ -131,7 +118,7 @@ def largest_per_case_both_orders():
         for first, second in ((0.31, 0.42), (0.42, 0.31)):
             peaks = with_peak(node, window, *first_pair, first)
             peaks = with_peak(node, window, *second_pair, second, peaks)
-            line = line_of(expect_pass(*run_pairs(peaks)), f"{start}: largest at {node}")
+            line = single_line(expect_pass(*run_pairs(peaks)), f"{start}: largest at {node}")
             sel1, sel2 = first_pair if first > second else second_pair
             assert line.endswith(f"{max(first, second)!r} V, sel1 {sel1}, sel2 {sel2}"), line
 
@@ -144,18 +131,18 @@ def wanted_pulse_is_in_no_case():
 
 def k0_pulse_just_over_fails():
     result = run_pairs(with_peak("pulse", "fall", 4, 4, HALF + 1e-6))
-    expect_failure("sel1 4, sel2 4: unwanted pulse at pulse on din fall", *result)
-    line = line_of(expect_pass(*run_pairs(with_peak("pulse", "fall", 4, 4, HALF - 1e-6))),
-                   "k = 0, din fall: largest at pulse")
+    expect_failure("cases", "sel1 4, sel2 4: unwanted pulse at pulse on din fall", *result)
+    line = single_line(expect_pass(*run_pairs(with_peak("pulse", "fall", 4, 4, HALF - 1e-6))),
+                        "k = 0, din fall: largest at pulse")
     assert line == "k = 0, din fall: largest at pulse 0.599999 V, sel1 4, sel2 4", line
 
 
 def missing_group_fails():
-    expect_failure("no peak_gate_set_p40", *run_pairs(quiet(), groups=(0, 1, 2, 3, 4, 6, 7)))
+    expect_failure("cases", "no peak_gate_set_p40", *run_pairs(quiet(), groups=(0, 1, 2, 3, 4, 6, 7)))
 
 
 def garbled_pairs_fail():
-    expect_failure("peak_pulse_set_p40 is not a number", *run("pairs", os.path.join(ROOT, "tests", "cases", "pairs",
+    expect_failure("cases", "peak_pulse_set_p40 is not a number", *run("pairs", os.path.join(ROOT, "tests", "cases", "pairs",
                                                                                     "garbled.out")))
 
 
@@ -171,45 +158,45 @@ def spread_limit():
     for narrow in ("width_n1", "width_n3"):
         stdout = expect_pass(*run_burst(burst(**{narrow: 0.7e-9 * 0.95 * (1 + 1e-6)})))
         assert "spread 35.0 ps" in stdout, stdout.strip()
-        expect_failure("more than 5% of the widest", *run_burst(burst(**{narrow: 0.7e-9 * 0.95 * (1 - 1e-6)})))
+        expect_failure("cases", "more than 5% of the widest", *run_burst(burst(**{narrow: 0.7e-9 * 0.95 * (1 - 1e-6)})))
     for wide in ("width_n1", "width_n3"):
         expect_pass(*run_burst(burst(**{wide: 0.7e-9 / 0.95 * (1 - 1e-6)})))
-        expect_failure("widths differ by 36.8 ps", *run_burst(burst(**{wide: 0.7e-9 / 0.95 * (1 + 1e-6)})))
+        expect_failure("cases", "widths differ by 36.8 ps", *run_burst(burst(**{wide: 0.7e-9 / 0.95 * (1 + 1e-6)})))
 
 
 def largest_while_low_both_orders():
     for first, second in ((0.1, 0.2), (0.2, 0.1)):
         stdout = expect_pass(*run_burst(burst(quiet_n1=first, quiet_n3=second)))
-        line = line_of(stdout, "largest while din is low")
+        line = single_line(stdout, "largest while din is low")
         where = "after one 1" if first > second else "after one 3"
         assert line == f"largest while din is low {max(first, second)!r} V, din low {where}", line
 
 
 def fourth_pulse_fails():
-    expect_failure("a pulse after one 3 while din is low", *run_burst(burst(quiet_n3=HALF + 1e-6)))
-    expect_failure("a pulse before the first one", *run_burst(burst(quiet_n0=HALF + 1e-6)))
+    expect_failure("cases", "a pulse after one 3 while din is low", *run_burst(burst(quiet_n3=HALF + 1e-6)))
+    expect_failure("cases", "a pulse before the first one", *run_burst(burst(quiet_n0=HALF + 1e-6)))
     expect_pass(*run_burst(burst(quiet_n3=HALF - 1e-6)))
 
 
 def second_pulse_while_high_fails():
-    expect_failure("a second pulse while one 2 is high", *run_burst(burst(after_n2=HALF + 1e-6)))
+    expect_failure("cases", "a second pulse while one 2 is high", *run_burst(burst(after_n2=HALF + 1e-6)))
     expect_pass(*run_burst(burst(after_n2=HALF - 1e-6)))
 
 
 def missing_pulse_fails():
     figures = burst(peak_n2=HALF - 1e-6, width_n2=None, edge_rise_n2=None, edge_fall_n2=None, after_n2=None)
     code, stdout, stderr = run_burst(figures)
-    expect_failure("no pulse on one 2", code, stdout, stderr)
+    expect_failure("cases", "no pulse on one 2", code, stdout, stderr)
     assert "widths 0.7000, 0.7000 ns" in stdout, stdout.strip()
 
 
 def pulse_without_width_fails():
-    expect_failure("no width_n2", *run_burst(burst(width_n2=None)))
+    expect_failure("cases", "no width_n2", *run_burst(burst(width_n2=None)))
 
 
 def each_log_is_checked():
     code, stdout, stderr = run_burst(burst(), burst(quiet_n2=0.9))
-    expect_failure("a pulse after one 2 while din is low", code, stdout, stderr)
+    expect_failure("cases", "a pulse after one 2 while din is low", code, stdout, stderr)
     assert "11 burst checks, 0 failed" in stdout and "11 burst checks, 1 failed" in stdout, stdout.strip()
 
 
@@ -220,40 +207,40 @@ def real_logs():
     assert "widths 0.6376, 0.6376, 0.6376 ns" in stdout and "widths 13.5767" in stdout, stdout.strip()
     code, stdout, stderr = run("burst", os.path.join(FIXTURES, "burst_no_pulse.out"))
     for one in (1, 2, 3):
-        expect_failure(f"no pulse on one {one}", code, stdout, stderr)
+        expect_failure("cases", f"no pulse on one {one}", code, stdout, stderr)
 
 
 def garbled_burst_fails():
-    expect_failure("edge_fall_n2 is not a number", *run("burst", os.path.join(CASES, "garbled_burst.out")))
+    expect_failure("cases", "edge_fall_n2 is not a number", *run("burst", os.path.join(CASES, "garbled_burst.out")))
 
 
 def nan_fails():
-    expect_failure("width_n3 is not finite", *run_burst(burst(width_n3=float("nan"))))
+    expect_failure("cases", "width_n3 is not finite", *run_burst(burst(width_n3=float("nan"))))
 
 
 def duplicate_fails():
     with tempfile.NamedTemporaryFile("w", suffix=".out") as handle:
         handle.write(burst_log(burst()) + "quiet_n1 = 1e-6\n")
         handle.flush()
-        expect_failure("quiet_n1 given twice", *run("burst", handle.name))
+        expect_failure("cases", "quiet_n1 given twice", *run("burst", handle.name))
 
 
 def unknown_one_fails():
-    expect_failure("width_n4 is not a figure of three ones", *run_burst(burst(width_n4=0.7e-9)))
+    expect_failure("cases", "width_n4 is not a figure of three ones", *run_burst(burst(width_n4=0.7e-9)))
 
 
 def missing_vdd_fails():
-    expect_failure("no vdd2", *run_burst(burst(vdd2=None)))
+    expect_failure("cases", "no vdd2", *run_burst(burst(vdd2=None)))
 
 
 def missing_file_fails():
-    expect_failure("cannot read", *run("burst", os.path.join(CASES, "no_such.out")))
+    expect_failure("cases", "cannot read", *run("burst", os.path.join(CASES, "no_such.out")))
 
 
 def usage_fails():
-    expect_failure("usage", *run())
-    expect_failure("usage", *run("burst"))
-    expect_failure("usage", *run("width", os.path.join(CASES, "garbled_burst.out")))
+    expect_failure("cases", "usage", *run())
+    expect_failure("cases", "usage", *run("burst"))
+    expect_failure("cases", "usage", *run("width", os.path.join(CASES, "garbled_burst.out")))
 
 
 suite = Suite("edge_cases")

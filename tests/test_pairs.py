@@ -5,7 +5,7 @@ import subprocess
 import sys
 import tempfile
 
-from harness import ROOT, Suite
+from harness import ROOT, Suite, expect_failure, single_line
 
 SCRIPT = os.path.join(ROOT, "benches", "mux", "pairs.py")
 CASES = os.path.join(ROOT, "tests", "cases", "pairs")
@@ -69,19 +69,6 @@ def expect_pass(code, stdout, stderr):
     return stdout
 
 
-def expect_failure(reason, code, stdout, stderr):
-    assert code == 1, f"exit {code}: {stdout.strip()}"
-    assert "pairs: FAIL" in stderr, stderr.strip()
-    assert reason in stderr, f"no '{reason}' in: {stderr.strip()}"
-    assert "Traceback" not in stderr, stderr.strip()
-
-
-def report_line(stdout, start):
-    lines = [line for line in stdout.splitlines() if line.startswith(start)]
-    assert len(lines) == 1, f"no single '{start}' line in: {stdout.strip()}"
-    return lines[0]
-
-
 def quiet_run_passes():
     stdout = expect_pass(*run_peaks(quiet()))
     assert "width sel1 0 sel2 1 k 1: 0.1000 ns" in stdout, stdout.strip()
@@ -92,26 +79,26 @@ def unwanted_just_over_fails():
     for node, window, sel1, sel2 in (("pulse", "fall", 3, 5), ("gate", "fall", 0, 7), ("pulse", "rise", 4, 4),
                                      ("gate", "rise", 6, 2)):
         result = run_peaks(with_peak(node, window, sel1, sel2, HALF + 1e-6))
-        expect_failure(f"sel1 {sel1}, sel2 {sel2}: unwanted pulse at {node} on din {window}", *result)
+        expect_failure("pairs", f"sel1 {sel1}, sel2 {sel2}: unwanted pulse at {node} on din {window}", *result)
         assert "1 failed" in result[1], result[1].strip()
 
 
 def unwanted_just_under_passes():
     stdout = expect_pass(*run_peaks(with_peak("pulse", "fall", 3, 5, HALF - 1e-6)))
-    line = report_line(stdout, "largest unwanted excursion at pulse")
+    line = single_line(stdout, "largest unwanted excursion at pulse")
     assert line == "largest unwanted excursion at pulse: 0.599999 V, din fall, sel1 3, sel2 5", line
 
 
 def wanted_pulse_missing_fails():
     result = run_peaks(with_peak("pulse", "rise", 2, 3, HALF - 1e-6))
-    expect_failure("sel1 2, sel2 3: no pulse at pulse on din rise", *result)
+    expect_failure("pairs", "sel1 2, sel2 3: no pulse at pulse on din rise", *result)
     stdout = expect_pass(*run_peaks(with_peak("pulse", "rise", 2, 3, HALF + 1e-6)))
     assert "width sel1 2 sel2 3 k 1" in stdout, stdout.strip()
 
 
 def missing_pulse_gives_no_width():
     code, stdout, stderr = run_peaks(with_peak("pulse", "rise", 0, 1, 0.002))
-    expect_failure("sel1 0, sel2 1: no pulse at pulse", code, stdout, stderr)
+    expect_failure("pairs", "sel1 0, sel2 1: no pulse at pulse", code, stdout, stderr)
     assert "width sel1 0 sel2 1 " not in stdout, stdout.strip()
 
 
@@ -120,7 +107,7 @@ def largest_glitch_both_orders():
     for first, second in ((0.31, 0.42), (0.42, 0.31)):
         peaks = with_peak("gate", "fall", 1, 1, first)
         peaks = with_peak("gate", "rise", 6, 2, second, peaks)
-        line = report_line(expect_pass(*run_peaks(peaks)), "largest unwanted excursion at gate")
+        line = single_line(expect_pass(*run_peaks(peaks)), "largest unwanted excursion at gate")
         where = "din fall, sel1 1, sel2 1" if first > second else "din rise, sel1 6, sel2 2"
         assert line == f"largest unwanted excursion at gate: {max(first, second)!r} V, {where}", line
 
@@ -129,27 +116,27 @@ def largest_select_change_both_orders():
     for first, second in ((0.2, 0.25), (0.25, 0.2)):
         peaks = with_peak("pulse", "set", 2, 0, first)
         peaks = with_peak("pulse", "set", 5, 7, second, peaks)
-        line = report_line(expect_pass(*run_peaks(peaks)), "largest excursion at pulse while")
+        line = single_line(expect_pass(*run_peaks(peaks)), "largest excursion at pulse while")
         where = "sel1 2, sel2 0" if first > second else "sel1 5, sel2 7"
         assert line.endswith(f"{max(first, second)!r} V, into {where}"), line
 
 
 def wanted_pulse_is_not_a_glitch():
     peaks = with_peak("pulse", "rise", 0, 7, 1.25)
-    line = report_line(expect_pass(*run_peaks(peaks)), "largest unwanted excursion at pulse")
+    line = single_line(expect_pass(*run_peaks(peaks)), "largest unwanted excursion at pulse")
     assert line.startswith("largest unwanted excursion at pulse: 0.01 V"), line
 
 
 def missing_file_fails():
-    expect_failure("cannot read", *run_peaks(quiet(), extra=(os.path.join(CASES, "no_such.out"),)))
+    expect_failure("pairs", "cannot read", *run_peaks(quiet(), extra=(os.path.join(CASES, "no_such.out"),)))
 
 
 def missing_group_fails():
-    expect_failure("no peak_gate_set_p24", *run_peaks(quiet(), groups=(0, 1, 2, 4, 5, 6, 7)))
+    expect_failure("pairs", "no peak_gate_set_p24", *run_peaks(quiet(), groups=(0, 1, 2, 4, 5, 6, 7)))
 
 
 def group_case_alone_fails():
-    expect_failure("no peak_gate_set_p0", *run(os.path.join(CASES, "group3.out")))
+    expect_failure("pairs", "no peak_gate_set_p0", *run(os.path.join(CASES, "group3.out")))
 
 
 def group_case_completes_a_run():
@@ -159,19 +146,19 @@ def group_case_completes_a_run():
 def missing_peak_fails():
     peaks = quiet()
     del peaks[("pulse", "fall", 45)]
-    expect_failure("no peak_pulse_fall_p45", *run_peaks(peaks))
+    expect_failure("pairs", "no peak_pulse_fall_p45", *run_peaks(peaks))
 
 
 def garbled_number_fails():
-    expect_failure("peak_pulse_set_p40 is not a number", *run(os.path.join(CASES, "garbled.out")))
+    expect_failure("pairs", "peak_pulse_set_p40 is not a number", *run(os.path.join(CASES, "garbled.out")))
 
 
 def nan_fails():
-    expect_failure("peak_gate_fall_p9 is not finite", *run_peaks(with_peak("gate", "fall", 1, 1, float("nan"))))
+    expect_failure("pairs", "peak_gate_fall_p9 is not finite", *run_peaks(with_peak("gate", "fall", 1, 1, float("nan"))))
 
 
 def duplicate_group_fails():
-    expect_failure("given twice", *run_peaks(quiet(), groups=range(8), extra=(os.path.join(CASES, "group3.out"),)))
+    expect_failure("pairs", "given twice", *run_peaks(quiet(), groups=range(8), extra=(os.path.join(CASES, "group3.out"),)))
 
 
 def differing_vdd_fails():
@@ -181,25 +168,25 @@ def differing_vdd_fails():
             paths.append(os.path.join(folder, f"group{group}.out"))
             with open(paths[-1], "w") as handle:
                 handle.write(group_log(group, quiet(), vdd=1.08 if group == 5 else 1.2))
-        expect_failure("differs", *run(*paths))
+        expect_failure("pairs", "differs", *run(*paths))
 
 
 def no_vdd_fails():
     with tempfile.NamedTemporaryFile("w", suffix=".out") as handle:
         handle.write("peak_gate_set_p0 = 1e-3\n")
         handle.flush()
-        expect_failure("no vdd2", *run(handle.name))
+        expect_failure("pairs", "no vdd2", *run(handle.name))
 
 
 def pair_outside_fails():
     with tempfile.NamedTemporaryFile("w", suffix=".out") as handle:
         handle.write("vdd2 = 1.2\npeak_gate_set_p64 = 1e-3\n")
         handle.flush()
-        expect_failure("peak_gate_set_p64 is outside", *run(handle.name))
+        expect_failure("pairs", "peak_gate_set_p64 is outside", *run(handle.name))
 
 
 def no_arguments_fail():
-    expect_failure("usage", *run())
+    expect_failure("pairs", "usage", *run())
 
 
 suite = Suite("pairs")
