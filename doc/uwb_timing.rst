@@ -235,24 +235,25 @@ The special cases ran with ``benches/cases/run.sh`` and were checked with
 describes. The pair bench runs all 64 select pairs over both ``din`` edges at
 code 7, with ``pulse`` loaded by 20 fF. The extracted runs at tt used an
 extraction of an earlier layout of the same circuit, which LVS matched to
-the schematic, and the run at ss -40 C the extraction of the present layout.
+the schematic, and the runs at ss -40 C and ff 125 C the extraction of the
+present layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - What ``pulse`` does
-     - Largest excursion at ``pulse``, extracted, tt / ss -40 C
+     - Largest excursion at ``pulse``, extracted, tt / ss -40 C / ff 125 C
    * - k = 0 (sel1 = sel2)
      - no pulse on either ``din`` edge; the compare holds the gate at
        ``vss``
-     - 105 uV / 79 uV
+     - 105 uV / 79 uV / 157 uV
    * - sel1 greater than sel2
      - no pulse on either ``din`` edge
-     - 121 uV / 90 uV
+     - 121 uV / 90 uV / 183 uV
    * - ``din`` falling, sel2 greater than sel1
      - no pulse; the taps rise in turn and NOT t1 AND t2 stays low
-     - 3.3 uV / 1.9 uV
+     - 3.3 uV / 1.9 uV / 32 uV
    * - back-to-back ones at 10 Mb/s
      - one pulse per one, none while ``din`` is low
      - see below
@@ -262,6 +263,9 @@ too small at the source node of the b1 output leg of the bias reference), so
 those figures cover sel1 = 1 to 7, 56 of the 64 pairs, read from the run
 logs by a short script that was not kept. Every wanted pulse of those pairs
 reached 1.11 V at ``pulse``, and the gate node stayed below 20 mV where no
+pulse was wanted. At ff 125 C all 256 checks passed
+(``RUN_DIR=/tmp/runs/cases_final LABEL=extracted benches/cases/run.sh pairs
+NETLIST ffh``, 2026-12-23), and the gate node reached at most 30 mV where no
 pulse was wanted. At schematic level all 256 checks passed at tt, ss -40 C
 and ff 125 C.
 
@@ -291,7 +295,7 @@ What was not measured
 
 Rows 3 to 6 wait for the ladder, the switch and their benches. No mismatch
 ran, so the stretch row of the width's spread is not measured. The special
-cases on the extracted block ran at tt and ss -40 C only, and the pair bench
-at code 7 only. The start-up after a supply ramp is given for the bias DAC
+cases on the extracted block ran at tt, ss -40 C and ff 125 C only, and the
+pair bench at code 7 only. The start-up after a supply ramp is given for the bias DAC
 alone (document "Delay line"). There is no LEF view and no behavioural
 model yet.

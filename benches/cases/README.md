@@ -126,6 +126,7 @@ leaves with the same function (`xcmp_eq1`, `xcmp_eq2`, `xand_sb`, `xand_a`).
 | burst, `extracted`, ssc, code 7 | `burst NETLIST ssc` with `CODES=7` | three pulses, no fourth |
 | burst, `schematic-1c6c60c`, tt, code 7 | `burst NETLIST tt` with `CODES=7` | three pulses, no fourth, every figure the same as for `repaired` |
 | pairs, extraction of the present layout, ssc, code 7 | `pairs NETLIST ssc` with `RUN_DIR=/tmp/runs/cases_final LABEL=extracted JOBS=2` | the deck of sel1 = 0 stopped at its operating point (time step too small at the source node of the b1 output leg of the bias reference); in the other 56 pairs every wanted pulse reached 1.11 V and the largest unwanted excursion at `pulse` was 90 uV, read from the logs by a script that was not kept, since `cases.py` needs all eight decks |
+| pairs, extraction of the present layout, ffh, code 7 | `pairs NETLIST ffh` with `RUN_DIR=/tmp/runs/cases_final LABEL=extracted` (2026-12-23) | all 256 checks pass; largest unwanted excursion 183 uV at `pulse` (sel1 4, sel2 1, din fall) and 30 mV at `gate` |
 
 ## Results
 
