@@ -148,6 +148,18 @@ def mux_fingers(case, count):
     return run
 
 
+def switch_lines(case, lines, absent=()):
+    def run():
+        code, output, made, netlist = views(case, keep=f"{case}.spice")
+        assert code == 0, output
+        assert made == [f"{case}.sch", f"{case}.spice", f"{case}.sym"], made
+        for line in lines:
+            assert line in netlist, f"no '{line.strip()}' in: {netlist}"
+        for word in absent:
+            assert word not in netlist, f"'{word}' in: {netlist}"
+    return run
+
+
 suite = Suite("dict")
 suite.case("clean dict builds its views", builds)
 suite.case("unknown key", stops("unknown_key", "colour", "unknown key"))
@@ -207,5 +219,29 @@ suite.case("mux leaf: PMOS too wide for the cell height", stops("mux_too_wide", 
 suite.case("mux leaf: widest PMOS that fits builds", mux_fingers("mux_widest", 1))
 suite.case("mux leaf: two fingers wider than a contact build", mux_fingers("mux_two_fingers", 2))
 suite.case("mux leaf: three fingers in a ring with two dummies build", mux_fingers("mux_three_fingers", 3))
+suite.case("RF switch of the plan's sizes builds, ports, series and shunt lines in order", switch_lines("switch_cell", (
+    ".subckt switch_cell rfin rfout gs gsh vss\nXMseries rfin gs rfout vss sg13_lv_nmos w=48u l=0.13u ng=16\n"
+    "XMshunt rfout gsh vss vss sg13_lv_nmos w=24u l=0.13u ng=8\n",
+    "XMdummy_series1 vss vss rfin vss sg13_lv_nmos w=3u l=0.13u ng=1\n",
+    "XMdummy_series2 rfin vss vss vss sg13_lv_nmos w=3u l=0.13u ng=1\n"), absent=("XMdummy_shunt",)))
+suite.case("RF switch: unknown key", stops("switch_unknown_key", "gate_ring", "unknown key"))
+suite.case("RF switch: series width off the grid", stops("switch_off_grid", "series.w", "off the 5 nm grid"))
+suite.case("RF switch: PMOS in the series group", stops("switch_polarity", "series.device", "stands where sg13_lv_nmos"))
+suite.case("RF switch: shunt of no finger", stops("switch_no_fingers", "shunt.fingers", "lies outside 1 to 64"))
+suite.case("RF switch: 65 series fingers, one past the most", stops("switch_many_fingers", "series.fingers", "lies outside 1 to 64"))
+suite.case("RF switch: 64 series fingers, the most, builds", switch_lines("switch_most_fingers", (
+    "XMseries rfin gs rfout vss sg13_lv_nmos w=192u l=0.13u ng=64\n",)))
+suite.case("RF switch: missing shunt group", stops("switch_missing_shunt", "shunt", "missing key"))
+suite.case("RF switch: garbled shunt group", stops("switch_garbled_shunt", "shunt", "the value is not a dict"))
+suite.case("RF switch: no dummies", stops("switch_no_dummies", "dummies", "lies outside 1 to 4"))
+suite.case("RF switch: shunt just under 0.15 um", stops("switch_narrow_shunt", "shunt.w", "under the least value of 0.15 um"))
+suite.case("RF switch: one shunt finger of 0.15 um builds, its live dummy listed", switch_lines("switch_small_shunt", (
+    "XMshunt rfout gsh vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1\n",
+    "XMdummy_shunt1 rfout vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1\n")))
+suite.case("RF switch: series width leaving buses just under 1 um", stops("switch_low_buses", "series.w", "buses of 0.86 um"))
+suite.case("RF switch: least series width for 1 um buses builds", switch_lines("switch_least_buses", (
+    "XMseries rfin gs rfout vss sg13_lv_nmos w=37.44u l=0.13u ng=16\n",)))
+suite.case("RF switch: the wider shunt sets the buses", stops("switch_wide_shunt_low", "shunt.w", "buses of 0.86 um"))
+suite.case("RF switch: ntap ring", stops("switch_ntap_ring", "ring", "takes a ptap ring"))
 suite.case("Magic build stops on a bad dict", magic_stops)
 suite.finish()
