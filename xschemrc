@@ -5,4 +5,4 @@ source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # Look up cell and block symbols by bare name, ahead of the kit's
 set tupra_root [file normalize [file dirname [info script]]]
-set XSCHEM_LIBRARY_PATH "$tupra_root/views:$tupra_root/blocks/uwb_timing:$XSCHEM_LIBRARY_PATH"
+set XSCHEM_LIBRARY_PATH "$tupra_root/views:$tupra_root/blocks/uwb_timing:$tupra_root/blocks/uwb_gate:$XSCHEM_LIBRARY_PATH"
