@@ -3,7 +3,7 @@
 namespace eval tupra::dict {
     variable devices {sg13_lv_nmos sg13_lv_pmos rppd}
     variable primitives {delay_cell mirror mux_leaf ladder rf_switch guard_ring}
-    variable built {delay_cell mirror mux_leaf}
+    variable built {delay_cell mirror mux_leaf ladder}
     variable file ""
 }
 

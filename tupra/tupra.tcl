@@ -5,7 +5,7 @@ namespace eval tupra {
     variable version 0.1
 }
 
-foreach part {rules dict draw mos resistor guard_ring delay_cell mirror mux_leaf views build floorplan} {
+foreach part {rules dict draw mos resistor guard_ring delay_cell mirror mux_leaf ladder views build floorplan} {
     source [file join $tupra::home $part.tcl]
 }
 
