@@ -148,6 +148,37 @@ def mux_fingers(case, count):
     return run
 
 
+
+def ladder_builds():
+    code, output, made, netlist = views("ladder_cell", keep="ladder_cell.spice")
+    assert code == 0, output
+    assert made == ["ladder_cell.sch", "ladder_cell.spice", "ladder_cell.sym"], made
+    assert ".subckt ladder_cell a y b0 b1 b2 b0b b1b b2b vdd vss\n" in netlist, netlist[:300]
+    for line in ("XMbypass_n0 a b0b node1 vss sg13_lv_nmos w=3u l=0.13u ng=4",
+                 "XMbypass_p0 a b0 node1 vdd sg13_lv_pmos w=6u l=0.13u ng=4",
+                 "XMbypass_n2 node2 b2b y vss sg13_lv_nmos w=3u l=0.13u ng=4",
+                 "XMbypass_p2 node2 b2 y vdd sg13_lv_pmos w=6u l=0.13u ng=4"):
+        assert line in netlist, f"no '{line}' in: {netlist}"
+    lines = [line.split() for line in netlist.splitlines() if " rppd " in line]
+    assert len(lines) == 14, f"{len(lines)} rppd lines, expected 7 units of 2 bodies"
+    for words in lines:
+        assert words[3:] == ["vss", "rppd", "w=0.6u", "l=1.8u", "b=0"], " ".join(words)
+    segments = [sum(words[0].startswith(f"Xseg{index}") for words in lines) for index in range(3)]
+    assert segments == [2, 4, 8], f"bodies per segment {segments}, expected [2, 4, 8]"
+    ends = [(words[1], words[2]) for words in lines]
+    assert ends[0][0] == "a" and ends[1][1] == "node1", ends[:2]
+    assert ends[2][0] == "node1" and ends[5][1] == "node2", ends[2:6]
+    assert ends[6][0] == "node2" and ends[13][1] == "y", ends[6:]
+
+
+def ladder_bodies(case, count):
+    def run():
+        code, output, made, netlist = views(case, keep=f"{case}.spice")
+        assert code == 0, output
+        found = sum(" rppd " in line for line in netlist.splitlines())
+        assert found == count, f"{found} rppd lines, expected {count}"
+    return run
+
 suite = Suite("dict")
 suite.case("clean dict builds its views", builds)
 suite.case("unknown key", stops("unknown_key", "colour", "unknown key"))
@@ -207,5 +238,20 @@ suite.case("mux leaf: PMOS too wide for the cell height", stops("mux_too_wide", 
 suite.case("mux leaf: widest PMOS that fits builds", mux_fingers("mux_widest", 1))
 suite.case("mux leaf: two fingers wider than a contact build", mux_fingers("mux_two_fingers", 2))
 suite.case("mux leaf: three fingers in a ring with two dummies build", mux_fingers("mux_three_fingers", 3))
+suite.case("ladder: two bodies a unit build, ports, bypass gates and 14 bodies in order", ladder_builds)
+suite.case("ladder: unknown key", stops("ladder_unknown_key", "taper", "unknown key"))
+suite.case("ladder: unit length off the grid", stops("ladder_off_grid", "unit.l", "off the 5 nm grid"))
+suite.case("ladder: unit drawn as an NMOS", stops("ladder_unit_nmos", "unit.device", "stands where rppd"))
+suite.case("ladder: NMOS in the PMOS bypass group", stops("ladder_polarity", "bypass_p.device", "stands where sg13_lv_pmos"))
+suite.case("ladder: unit of no body", stops("ladder_no_bodies", "unit.bodies", "lies outside 1 to 8"))
+suite.case("ladder: unit of nine bodies, one past the most", stops("ladder_many_bodies", "unit.bodies", "lies outside 1 to 8"))
+suite.case("ladder: unit of eight bodies, the most, builds 56 bodies", ladder_bodies("ladder_most_bodies", 56))
+suite.case("ladder: missing NMOS bypass group", stops("ladder_missing_key", "bypass_n", "missing key"))
+suite.case("ladder: body 5 nm longer than the row holds", stops("ladder_long_body", "unit.l", "does not stand"))
+suite.case("ladder: longest body the row holds builds", ladder_bodies("ladder_longest_body", 7))
+suite.case("ladder: bypass rows 5 nm too wide", stops("ladder_too_wide", "bypass_p.w", "do not fit"))
+suite.case("ladder: widest bypass rows that fit build", ladder_bodies("ladder_widest", 7))
+suite.case("ladder: bypass halves of unequal fingers", stops("ladder_uneven_fingers", "bypass_p.fingers", "must equal bypass_n.fingers"))
+suite.case("ladder: garbled unit", stops("ladder_unit_garbled", "unit", "the value is not a dict"))
 suite.case("Magic build stops on a bad dict", magic_stops)
 suite.finish()

@@ -1,0 +1,9 @@
+# Ladder body as long as the row holds
+name ladder_longest_body
+primitive ladder
+ring none
+rows 1
+dummies 1
+unit {device rppd w 0.5 l 3.295 bodies 1}
+bypass_n {device sg13_lv_nmos w 0.75 l 0.13 fingers 8}
+bypass_p {device sg13_lv_pmos w 1.5 l 0.13 fingers 8}

@@ -1,0 +1,9 @@
+# Ladder unit of nine bodies, one past the most
+name ladder_many_bodies
+primitive ladder
+ring none
+rows 1
+dummies 1
+unit {device rppd w 0.5 l 1.0 bodies 9}
+bypass_n {device sg13_lv_nmos w 0.75 l 0.13 fingers 8}
+bypass_p {device sg13_lv_pmos w 1.5 l 0.13 fingers 8}
