@@ -56,7 +56,7 @@ proc tupra::ladder::check {value} {
     # Bodies stand upright between the vss tap and the vdd rail
     set longest [longest_body]
     if {[dict get $result unit l] > $longest} {
-        tupra::dict::fail unit.l "a body of [dict get $value unit l] um does not stand in the [expr {$tupra::ladder::pitch / 1000.0}] um row, whose longest body is [expr {$longest / 1000.0}] um; fold the unit into more bodies"
+        tupra::dict::fail unit.l "a body of [dict get $value unit l] um does not stand in the [expr {$tupra::ladder::pitch / 1000.0}] um row, whose longest body is [expr {$longest / 1000.0}] um, so fold the unit into more bodies"
     }
     set plan [vertical $result]
     if {[dict get $plan p_top] > [dict get $plan p_limit]} {
@@ -87,9 +87,9 @@ proc tupra::ladder::ports {cell} {
 
 # Heights of the resistor field.
 #
-# The poly starts Sal.c and Sal.d above the vss tap, so that its low pads
-# hold the lower Metal2 track. The upper track stays M1.e under the vdd rail
-# with its Via1, and the pads at the top of a field hold it.
+# The poly starts Sal.c plus Sal.d above the vss tap's diffusion. The lower
+# Metal2 track runs over the low pads of a field and the upper track over
+# its top pads, whose Via1 stays M1.e under the vdd rail.
 proc tupra::ladder::field {} {
     variable pitch
     variable rail
@@ -138,7 +138,7 @@ proc tupra::ladder::vertical {cell} {
     set p_bottom [expr {max($bar_p_y + $pad / 2 + $reach, $well_bottom + [tupra::rule NW.c])}]
     set p_top [expr {$p_bottom + $p_box}]
     if {$n_top + [tupra::rule NW.d] > $well_bottom} {
-        tupra::dict::fail bypass_n.w "the NMOS row reaches the n-well of the delay cell's height"
+        tupra::dict::fail bypass_n.w "the NMOS row comes within NW.d of the n-well, which starts at [expr {$well_bottom / 1000.0}] um as in the delay cell"
     }
 
     # Jogs over the PMOS row stay clear of the vdd rail, as in the delay cell
@@ -228,12 +228,12 @@ proc tupra::ladder::bypass {cell index x plan} {
     set bar_length [expr {([tupra::rule Mn.d] / [tupra::rule Mn.a] + 9) / 10 * 10}]
     set ports [ports $cell]
     set gap [expr {max([tupra::mos::gap [dict get $cell bypass_n w]], [tupra::mos::gap [dict get $cell bypass_p w]])}]
+    variable rail
     set contacted [tupra::mos::contacted]
     set field [field]
     set rail_bottom [dict get $plan rail_bottom]
-    variable rail
 
-    # Rows, each strip centred in its contacted box
+    # Draw both rows, each strip centred in its contacted box
     set rows {}
     foreach type {n p} bottom [list [dict get $plan n_bottom] [dict get $plan p_bottom]] side {below above} {
         set w [dict get $cell bypass_$type w]
@@ -244,8 +244,8 @@ proc tupra::ladder::bypass {cell index x plan} {
     }
     set x1 [dict get $rows n x1]
 
-    # Gate bars over the real fingers out to a contact east of the rows,
-    # each with its own Metal2 bar long enough for Mn.d
+    # Run a gate bar over each row's real fingers to a contact east of the
+    # rows, each contact with its own Metal2 bar long enough for Mn.d
     set contact_x [expr {$x1 - [tupra::rule Cnt.c] + [tupra::rule M1.b] + $pad / 2}]
     foreach type {n p} bar_y [list [dict get $plan bar_n_y] [dict get $plan bar_p_y]] net [list b${index}b b$index] {
         set row [dict get $rows $type]
@@ -270,8 +270,8 @@ proc tupra::ladder::bypass {cell index x plan} {
             [expr {$contact_x + $via_half}] [expr {$bar_y + $half_track}]
     }
 
-    # Source and drain columns run through both rows; the outer regions of
-    # dummies go to their rails
+    # Run the source and drain columns through both rows, and the outer
+    # regions of dummies to their rails
     set n_row [dict get $rows n]
     set p_row [dict get $rows p]
     set columns {}
@@ -320,13 +320,14 @@ proc tupra::ladder::draw {cell} {
     set high_y [dict get $field high_y]
     set poly_bottom [dict get $field poly_bottom]
     set poly_top [dict get $field poly_top]
+    set stub 300
 
     # The nodes a and node2 run on the lower Metal2 track and node1 and y on
     # the upper one. Segment 1 hangs from the top of its field, so that
     # each segment's first pad lies on its node's track.
     set level [dict create a $low_y node1 $high_y node2 $low_y y $high_y]
 
-    # Bypass gates and segments from west to east
+    # Place bypass gates and segments from west to east
     set x $row_start
     set gates {}
     set chains {}
@@ -338,28 +339,24 @@ proc tupra::ladder::draw {cell} {
             [expr {[dict get $gate x1] + [tupra::rule NW.c]}]]
         set poly_x [expr {[dict get $gate x1] + $field_gap}]
 
+        # Draw segment 1 upside down
         set count [expr {[dict get $unit bodies] << $index}]
-        if {$index == 1} {
-            set tupra::draw::flip [expr {$poly_bottom + $poly_top}]
-        }
+        set mirror [expr {$index == 1 ? $poly_bottom + $poly_top : ""}]
+        set tupra::draw::flip $mirror
         set chain [tupra::resistor::chain $poly_x $poly_bottom $w $l $count n]
         set tupra::draw::flip {}
-        set ends {}
-        foreach end [dict get $chain ends] {
-            lassign $end ex0 ey0 ex1 ey1
-            if {$index == 1} {
-                set flip [expr {$poly_bottom + $poly_top}]
-                set end [list $ex0 [expr {$flip - $ey1}] $ex1 [expr {$flip - $ey0}]]
-            }
-            lappend ends $end
+        if {$mirror ne ""} {
+            dict set chain ends [lmap end [dict get $chain ends] {
+                lassign $end ex0 ey0 ex1 ey1
+                list $ex0 [expr {$mirror - $ey1}] $ex1 [expr {$mirror - $ey0}]
+            }]
         }
-        dict set chain ends $ends
         lappend chains $chain
         set x [expr {[lindex [dict get $chain poly] 2] + $field_gap}]
     }
     set width [expr {[lindex [dict get [lindex $chains end] poly] 2] + $east_margin}]
 
-    # Vias on the source and drain columns at their node's track
+    # Put a via on each source and drain column at its node's track
     foreach gate $gates {
         foreach column [dict get $gate columns] {
             lassign $column net column_x
@@ -367,16 +364,13 @@ proc tupra::ladder::draw {cell} {
         }
     }
 
-    # Segment ends: a via on the first pad, which lies on the track, and a
-    # Metal2 riser from the last pad to the next node's track
+    # Put a via on each segment's first pad, which lies on its node's track,
+    # and raise a Metal2 riser from its last pad to the next node's track
     set first_x {}
     foreach chain $chains index {0 1 2} {
         lassign [lindex $segments $index] from to
         lassign [dict get $chain ends] first last
         lassign [centre $first] fx fy
-        if {$fy != [dict get $level $from]} {
-            error "tupra: [dict get $cell name]: segment $index does not start on the $from track"
-        }
         tupra::draw::via1 $fx $fy
         lappend first_x $fx
         lassign [centre $last] lx ly
@@ -386,14 +380,14 @@ proc tupra::ladder::draw {cell} {
             [expr {$lx + $half_track}] [expr {max($ly, $y) + $via_half}]
     }
 
-    # Tracks of the nodes; a rises west of the rows to its pin, and y runs
-    # out to the east edge as its pin
+    # Draw the node tracks. Node a rises west of the rows to a pin as tall as
+    # the delay cell's, and y runs out to the east edge as its pin.
     tupra::draw::rect m2 [expr {$a_x - $half_track}] [expr {$low_y - $half_track}] \
         [expr {[lindex $first_x 0] + $via_half}] [expr {$low_y + $half_track}]
     tupra::draw::rect m2 [expr {$a_x - $half_track}] [expr {$low_y - $half_track}] \
-        [expr {$a_x + $half_track}] [expr {$a_y + 150}]
-    tupra::draw::pin a [expr {[lsearch $ports a] + 1}] m2 0 [expr {$a_y - 150}] \
-        [expr {$a_x + $half_track}] [expr {$a_y + 150}]
+        [expr {$a_x + $half_track}] [expr {$a_y + $stub / 2}]
+    tupra::draw::pin a [expr {[lsearch $ports a] + 1}] m2 0 [expr {$a_y - $stub / 2}] \
+        [expr {$a_x + $half_track}] [expr {$a_y + $stub / 2}]
     foreach net {node1 node2 y} index {0 1 2} {
         set xs [lmap column [dict get [lindex $gates $index] columns] {
             if {[lindex $column 0] ne $net} continue
@@ -410,7 +404,8 @@ proc tupra::ladder::draw {cell} {
         }
     }
 
-    # Rails with their taps; the n-well and its tap cover the bypass gates only
+    # Draw the rails with their taps. The n-well and its tap cover the bypass
+    # gates only.
     set tap_height [expr {$rail - 40}]
     set rail_bottom [dict get $plan rail_bottom]
     set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
