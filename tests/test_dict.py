@@ -160,6 +160,37 @@ def switch_lines(case, lines, absent=()):
     return run
 
 
+
+def ladder_builds():
+    code, output, made, netlist = views("ladder_cell", keep="ladder_cell.spice")
+    assert code == 0, output
+    assert made == ["ladder_cell.sch", "ladder_cell.spice", "ladder_cell.sym"], made
+    assert ".subckt ladder_cell a y b0 b1 b2 b0b b1b b2b vdd vss\n" in netlist, netlist[:300]
+    for line in ("XMbypass_n0 a b0b node1 vss sg13_lv_nmos w=3u l=0.13u ng=4",
+                 "XMbypass_p0 a b0 node1 vdd sg13_lv_pmos w=6u l=0.13u ng=4",
+                 "XMbypass_n2 node2 b2b y vss sg13_lv_nmos w=3u l=0.13u ng=4",
+                 "XMbypass_p2 node2 b2 y vdd sg13_lv_pmos w=6u l=0.13u ng=4"):
+        assert line in netlist, f"no '{line}' in: {netlist}"
+    lines = [line.split() for line in netlist.splitlines() if " rppd " in line]
+    assert len(lines) == 14, f"{len(lines)} rppd lines, expected 7 units of 2 bodies"
+    for words in lines:
+        assert words[3:] == ["vss", "rppd", "w=0.6u", "l=1.8u", "b=0"], " ".join(words)
+    segments = [sum(words[0].startswith(f"Xseg{index}") for words in lines) for index in range(3)]
+    assert segments == [2, 4, 8], f"bodies per segment {segments}, expected [2, 4, 8]"
+    ends = [(words[1], words[2]) for words in lines]
+    assert ends[0][0] == "a" and ends[1][1] == "node1", ends[:2]
+    assert ends[2][0] == "node1" and ends[5][1] == "node2", ends[2:6]
+    assert ends[6][0] == "node2" and ends[13][1] == "y", ends[6:]
+
+
+def ladder_bodies(case, count):
+    def run():
+        code, output, made, netlist = views(case, keep=f"{case}.spice")
+        assert code == 0, output
+        found = sum(" rppd " in line for line in netlist.splitlines())
+        assert found == count, f"{found} rppd lines, expected {count}"
+    return run
+
 suite = Suite("dict")
 suite.case("clean dict builds its views", builds)
 suite.case("unknown key", stops("unknown_key", "colour", "unknown key"))
@@ -243,5 +274,27 @@ suite.case("RF switch: least series width for 1 um buses builds", switch_lines("
     "XMseries rfin gs rfout vss sg13_lv_nmos w=37.44u l=0.13u ng=16\n",)))
 suite.case("RF switch: the wider shunt sets the buses", stops("switch_wide_shunt_low", "shunt.w", "buses of 0.86 um"))
 suite.case("RF switch: ntap ring", stops("switch_ntap_ring", "ring", "takes a ptap ring"))
+suite.case("ladder: two bodies a unit build, ports, bypass gates and 14 bodies in order", ladder_builds)
+suite.case("ladder: unknown key", stops("ladder_unknown_key", "taper", "unknown key"))
+suite.case("ladder: unit length off the grid", stops("ladder_off_grid", "unit.l", "off the 5 nm grid"))
+suite.case("ladder: unit drawn as an NMOS", stops("ladder_unit_nmos", "unit.device", "stands where rppd"))
+suite.case("ladder: NMOS in the PMOS bypass group", stops("ladder_polarity", "bypass_p.device", "stands where sg13_lv_pmos"))
+suite.case("ladder: unit of no body", stops("ladder_no_bodies", "unit.bodies", "lies outside 1 to 8"))
+suite.case("ladder: unit of nine bodies, one past the most", stops("ladder_many_bodies", "unit.bodies", "lies outside 1 to 8"))
+suite.case("ladder: unit of eight bodies, the most, builds 56 bodies", ladder_bodies("ladder_most_bodies", 56))
+suite.case("ladder: missing NMOS bypass group", stops("ladder_missing_key", "bypass_n", "missing key"))
+suite.case("ladder: body 5 nm longer than the row holds", stops("ladder_long_body", "unit.l", "does not stand"))
+suite.case("ladder: longest body the row holds builds", ladder_bodies("ladder_longest_body", 7))
+suite.case("ladder: bypass rows 5 nm too wide", stops("ladder_too_wide", "bypass_p.w", "do not fit"))
+suite.case("ladder: widest bypass rows that fit, of 32 fingers, build", ladder_bodies("ladder_widest", 28))
+suite.case("ladder: bypass gates of 33 fingers, one past the most", stops("ladder_many_fingers", "bypass_n.fingers", "lies outside 1 to 32"))
+suite.case("ladder: NMOS rows 5 nm too wide for the n-well", stops("ladder_wide_n", "bypass_n.w", "within NW.d"))
+suite.case("ladder: least sizes without dummies build", ladder_bodies("ladder_narrow", 21))
+suite.case("ladder: odd fingers and bodies with two dummies build", ladder_bodies("ladder_odd", 21))
+suite.case("ladder: widest PMOS over a narrow NMOS builds", ladder_bodies("ladder_tall_p", 14))
+suite.case("ladder: own ptap ring builds", ladder_bodies("ladder_ringed", 28))
+suite.case("ladder: ntap ring", stops("ladder_ntap_ring", "ring", "takes a ptap ring"))
+suite.case("ladder: bypass halves of unequal fingers", stops("ladder_uneven_fingers", "bypass_p.fingers", "must equal bypass_n.fingers"))
+suite.case("ladder: garbled unit", stops("ladder_unit_garbled", "unit", "the value is not a dict"))
 suite.case("Magic build stops on a bad dict", magic_stops)
 suite.finish()
