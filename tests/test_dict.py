@@ -49,6 +49,15 @@ def tied_ports():
     assert "XMstarving_p1 psource1 vss vdd vdd" in netlist, netlist
 
 
+
+def plain_stages():
+    code, output, made, netlist = views("plain_cell", keep="plain_cell.spice")
+    assert code == 0, output
+    assert "starving" not in netlist and "source" not in netlist, netlist
+    assert "XMinverter_n1 stage1 in vss vss sg13_lv_nmos w=2.25u l=0.13u ng=3" in netlist, netlist
+    assert "XMinverter_p2 out stage1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=8" in netlist, netlist
+
+
 def uneven_starving():
     code, output, made, netlist = views("uneven_starving", keep="uneven_starving.spice")
     assert code == 0, output
@@ -204,6 +213,9 @@ suite.case("length not a number", stops("bad_number", "stages.0.starving_p.l", "
 suite.case("bias tied to the rails drops vbn and vbp", tied_ports)
 suite.case("bias neither pins nor rails", stops("bad_bias", "bias", "is not pins or rails"))
 suite.case("starving PMOS with more fingers than the NMOS builds", uneven_starving)
+suite.case("plain inverter stages write no starving device", plain_stages)
+suite.case("plain stage with one starving group", stops("plain_one_starving", "stages.0", "give both starving_n and starving_p"))
+suite.case("plain stage with bias pins", stops("plain_bias_pins", "stages.0", "needs bias rails"))
 suite.case("garbled file", stops("garbled", "", "is not a Tcl dict"))
 suite.case("clean mirror dict builds its views", mirror_builds)
 suite.case("mirror ports follow the legs, always-on gate left out", mirror_ports)

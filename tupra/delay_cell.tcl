@@ -42,10 +42,24 @@ proc tupra::delay_cell::check {value} {
     set index 0
     foreach stage $stages {
         set context stages.$index
-        tupra::dict::keys $stage $context [dict keys $groups]
+        tupra::dict::keys $stage $context {inverter_n inverter_p} {starving_n starving_p}
+        set starved [llength [lsearch -all -glob [dict keys $stage] starving_*]]
+        if {$starved == 1} {
+            tupra::dict::fail $context "give both starving_n and starving_p, or neither for a plain inverter"
+        }
+        if {$starved == 0 && $bias ne "rails"} {
+            tupra::dict::fail $context "a plain inverter stage needs bias rails, since no device takes vbn or vbp"
+        }
+
+        # A plain stage is drawn as a starved one with no starving fingers
         set devices {}
         foreach {group model} $groups {
-            dict set devices $group [tupra::dict::device [dict get $stage $group] $context.$group $model]
+            if {[dict exists $stage $group]} {
+                dict set devices $group [tupra::dict::device [dict get $stage $group] $context.$group $model]
+            } else {
+                set twin [dict get $devices inverter_[string index $group end]]
+                dict set devices $group [dict replace $twin fingers 0]
+            }
         }
 
         # Keep each polarity in one diffusion strip and align the gates of both
@@ -111,9 +125,12 @@ proc tupra::delay_cell::row_plan {cell k type} {
     set bias [bias_net $cell $type]
     set source [dict get $nets source_$type]
     set out [dict get $nets out]
+    set count [dict get $starving fingers]
+    if {$count == 0} {
+        set source $rail
+    }
 
     # Starving fingers end on the shared source region of the inverter
-    set count [dict get $starving fingers]
     set gates {}
     set regions {}
     for {set i 0} {$i <= $count} {incr i} {
@@ -141,11 +158,15 @@ proc tupra::delay_cell::devices {cell} {
             set rail [expr {$type eq "n" ? "vss" : "vdd"}]
             set bias [bias_net $cell $type]
             set source [dict get $nets source_$type]
+            if {[dict get $stage starving_$type fingers] == 0} {
+                set source $rail
+            }
             foreach {group drain gate from} [list \
                     starving $source $bias $rail \
                     inverter [dict get $nets out] [dict get $nets in] $source] {
                 set device [dict get $stage ${group}_$type]
                 set fingers [dict get $device fingers]
+                if {$fingers == 0} continue
                 lappend result [list ${group}_$type$k [dict get $device device] \
                     $drain $gate $from $rail \
                     [expr {[dict get $device w] * $fingers}] [dict get $device l] $fingers]
@@ -326,6 +347,7 @@ proc tupra::delay_cell::draw {cell} {
         set dummies [dict get $cell dummies]
         foreach type {n p} bias_y [list $vbn_y $vbp_y] {
             set starving [dict get $stage starving_$type fingers]
+            if {$starving == 0} continue
             set gates [lrange [dict get $row_info $type gates] $dummies [expr {$dummies + $starving - 1}]]
             set x0 [lindex $gates 0 1]
             set x1 [lindex $gates end 2]
