@@ -106,6 +106,18 @@ def north_tie_on_mirrored_row():
     assert found[1] == (570, 11890, 22640, 12130), found[1]
 
 
+def gaps_carry_rails():
+    found = ties("row_gap")
+    assert len(found) == 6, found
+    # Buffer 7.61 um wide from x 0.57 um, then a 0.8 um gap: its vss rail
+    # (0 to 0.34 um) and vdd rail (5.10 to 5.44 um) run on across it
+    assert found[2] == (8180, 570, 8980, 910), found[2]
+    assert found[3] == (8180, 5670, 8980, 6010), found[3]
+    # Mirrored second row from y 6.23 um: the rails of u2 flip about its top
+    assert found[4] == (15030, 11550, 16030, 11890), found[4]
+    assert found[5] == (15030, 6450, 16030, 6790), found[5]
+
+
 def free_cells():
     built()
     code, output = plan("free_cells")
@@ -159,6 +171,10 @@ suite.case("one row: the ring is tied on its south side only", south_tie_only)
 suite.case("mirrored last row: the ring is tied on its north side too", north_tie_on_mirrored_row)
 suite.case("mirrored last row in a ring open on the north", stops("two_rows_open_north", "groups.line.ring", "contacted on the north side"))
 suite.case("free cells: ties under each cell, strap ends taken from pins", free_cells)
+suite.case("gaps in rows carry the rails of the cell west of them", gaps_carry_rails)
+suite.case("row that begins with a gap", stops("gap_first", "groups.line.rows.0.gap.0", "begins with a cell"))
+suite.case("row that ends with a gap", stops("gap_last", "groups.line.rows.1", "ends with a cell"))
+suite.case("gap of no width", stops("gap_zero", "groups.line.rows.0.gap.1", "is not positive"))
 suite.case("group with rows and cells", stops("rows_and_cells", "groups.line", "give either rows or cells"))
 suite.case("group with no cells", stops("no_cells", "groups.line.cells", "give one cell or more"))
 suite.case("free cells that overlap", stops("overlapping_cells", "groups.line.cells.u1.at", "u1 overlaps buffer along x"))

@@ -4,6 +4,9 @@ namespace eval tupra::floorplan {
     variable pad_width 480
     variable pad_height 300
     variable extent {}
+
+    # Metal1 rail height of the row cells, which a gap in a row carries on
+    variable rail 340
 }
 
 # A coordinate in um on the 5 nm grid, returned in nm; it may be negative
@@ -86,9 +89,28 @@ proc tupra::floorplan::place_row {row key x y flip root names} {
         tupra::dict::fail $key "a row is a list of instance and cell names"
     }
     set placed {}
+    set gaps {}
     set height ""
+    set index 0
     foreach {instance name} $row {
         set here $key.$instance
+
+        # A gap keeps two cells apart, such as inverters whose out and in would join
+        if {$instance eq "gap"} {
+            set here $key.gap.$index
+            set width [coordinate $name $here]
+            if {$width <= 0} {
+                tupra::dict::fail $here "a gap of $name um is not positive"
+            }
+            if {[llength $placed] == 0} {
+                tupra::dict::fail $here "a row begins with a cell, not a gap"
+            }
+            lappend gaps [list $x [expr {$x + $width}] [llength $placed]]
+            incr x $width
+            incr index
+            continue
+        }
+        incr index
         if {![regexp {^[a-z][a-z0-9_]*$} $instance]} {
             tupra::dict::fail $here "$instance is not a lower-case instance name"
         }
@@ -106,7 +128,27 @@ proc tupra::floorplan::place_row {row key x y flip root names} {
             x0 $x y0 $y x1 [expr {$x + [dict get $info width]}] y1 [expr {$y + $height}] flip $flip]
         incr x [dict get $info width]
     }
-    list $placed $x $height
+    if {[llength $gaps] > 0 && [lindex $gaps end 2] == [llength $placed]} {
+        tupra::dict::fail $key "a row ends with a cell, not a gap"
+    }
+
+    # Carry the rails of the cell west of each gap across it
+    set fills {}
+    foreach gap $gaps {
+        lassign $gap gx0 gx1 count
+        set west [lindex $placed [expr {$count - 1}]]
+        foreach rail_pin {vss vdd} {
+            if {![dict exists $west info pins $rail_pin]} {
+                tupra::dict::fail $key "cell [dict get $west cell] west of a gap has no $rail_pin pin"
+            }
+            set spot [dict get $west info pins $rail_pin]
+            set offset [expr {[dict get $spot y] - [dict get $west info y0]}]
+            set middle [expr {$flip ? $y + $height - $offset : $y + $offset}]
+            lappend fills [list $gx0 [expr {$middle - $tupra::floorplan::rail / 2}] \
+                $gx1 [expr {$middle + $tupra::floorplan::rail / 2}]]
+        }
+    }
+    list $placed $x $height $fills
 }
 
 # Check one group and place its rows upwards, every second row mirrored so
@@ -130,12 +172,14 @@ proc tupra::floorplan::place_group {group key root names {placed {}}} {
         tupra::dict::fail $key.rows "a group holds at least one row"
     }
     set instances {}
+    set rail_fills {}
     set top $y
     set right $x
     set index 0
     foreach row $rows {
-        lassign [place_row $row $key.rows.$index $x $top [expr {$index % 2}] $root seen] placed end height
+        lassign [place_row $row $key.rows.$index $x $top [expr {$index % 2}] $root seen] placed end height fills
         lappend instances {*}$placed
+        lappend rail_fills {*}$fills
         set right [expr {max($right, $end)}]
         incr top $height
         incr index
@@ -153,7 +197,7 @@ proc tupra::floorplan::place_group {group key root names {placed {}}} {
             lappend ties [list $x $top $right [expr {$top + $space}]]
         }
     }
-    dict create ring $ring instances $instances box [list $x $y $right $top] ties $ties
+    dict create ring $ring instances $instances box [list $x $y $right $top] ties [concat $ties $rail_fills]
 }
 
 # Check a group of freely placed cells, each at an offset from the group's

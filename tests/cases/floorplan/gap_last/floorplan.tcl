@@ -1,0 +1,17 @@
+# Row that ends with a gap
+name gap_last
+groups {
+    line {
+        at {0.57 0.57}
+        ring {type ptap width 0.3 sides {n e s w}}
+        rows {
+            {buffer uwb_inverter gap 0.8 u1 uwb_delay_cell}
+            {u2 uwb_delay_cell inv uwb_inverter gap 1.0}
+        }
+    }
+}
+ports {
+    din {pin buffer.in edge w}
+    vdd {pin u1.vdd}
+    vss {pin u1.vss}
+}
