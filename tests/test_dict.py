@@ -268,6 +268,7 @@ suite.case("RF switch of the plan's sizes builds, ports, series and shunt lines 
     "XMdummy_series1 vss vss rfin vss sg13_lv_nmos w=3u l=0.13u ng=1\n",
     "XMdummy_series2 rfin vss vss vss sg13_lv_nmos w=3u l=0.13u ng=1\n"), absent=("XMdummy_shunt",)))
 suite.case("RF switch: unknown key", stops("switch_unknown_key", "gate_ring", "unknown key"))
+suite.case("RF switch: height under the drawn one", stops("switch_low", "height", "is under the 4.41 um"))
 suite.case("RF switch: series width off the grid", stops("switch_off_grid", "series.w", "off the 5 nm grid"))
 suite.case("RF switch: PMOS in the series group", stops("switch_polarity", "series.device", "stands where sg13_lv_nmos"))
 suite.case("RF switch: shunt of no finger", stops("switch_no_fingers", "shunt.fingers", "lies outside 1 to 64"))

@@ -19,7 +19,7 @@ namespace eval tupra::rf_switch {
 proc tupra::rf_switch::check {value} {
     variable groups
     variable bus_least
-    tupra::dict::keys $value "" {name primitive ring rows dummies series shunt}
+    tupra::dict::keys $value "" {name primitive ring rows dummies series shunt} {height}
     set result [dict create \
         name [dict get $value name] \
         primitive rf_switch \
@@ -40,6 +40,18 @@ proc tupra::rf_switch::check {value} {
 
     # Check the buses, whose height the wider row sets
     set plan [vertical $result]
+
+    # A height raises the boundary, and the gate straps with it, so that the
+    # switch stands in a row of row cells
+    dict set result height [dict get $plan height]
+    if {[dict exists $value height]} {
+        set height [tupra::dict::length [dict get $value height] height]
+        if {$height < [dict get $plan height]} {
+            tupra::dict::fail height "[format %g [expr {$height / 1000.0}]] um is under the\
+                [format %g [expr {[dict get $plan height] / 1000.0}]] um that the switch takes"
+        }
+        dict set result height $height
+    }
     set bus [expr {[dict get $plan mid] - [tupra::rule Mn.e] / 2 - [dict get $plan c0]}]
     if {$bus < $bus_least} {
         set key [expr {[dict get $result shunt w] > [dict get $result series w] ? "shunt" : "series"}]
@@ -276,7 +288,7 @@ proc tupra::rf_switch::draw {cell} {
         foreach side [list $side_x0 $side_x1] {
             tupra::draw::centred via2 $side $south_y [expr {2 * $via2_half}] [expr {2 * $via2_half}]
             tupra::draw::centred via2 $side $north_y [expr {2 * $via2_half}] [expr {2 * $via2_half}]
-            set top [expr {$side == $side_x0 ? [dict get $plan height] : $north_y + $via2_reach}]
+            set top [expr {$side == $side_x0 ? [dict get $cell height] : $north_y + $via2_reach}]
             tupra::draw::rect m3 [expr {$side - $m3_half}] [expr {$south_y - $via2_reach}] \
                 [expr {$side + $m3_half}] $top
         }
@@ -296,5 +308,5 @@ proc tupra::rf_switch::draw {cell} {
         [expr {$width - $p_inset - $enclosure}] [expr {$p_tap_middle + $half_cut}]
     tupra::draw::pin vss [expr {[lsearch $ports vss] + 1}] m1 0 0 $width $rail
 
-    list 0 0 $width $height
+    list 0 0 $width [dict get $cell height]
 }
