@@ -27,6 +27,22 @@ xdp1 vdd vdd psource vdd sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1
 xdp2 out vdd vdd vdd sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1
 .ends
 
+* Plain inverter, even finger count
+* The delay_cell primitive's stage without starving devices; the row ends on the rail.
+.subckt plain_even in out vdd vss f=2
+xin out in vss vss sg13_lv_nmos w={0.75e-6*f} l=0.13e-6 ng={f}
+xip out in vdd vdd sg13_lv_pmos w={1.5e-6*f} l=0.13e-6 ng={f}
+.ends
+
+* Plain inverter, odd finger count
+* The row ends on the output, so the dummy there is live.
+.subckt plain_odd in out vdd vss f=1
+xin out in vss vss sg13_lv_nmos w={0.75e-6*f} l=0.13e-6 ng={f}
+xdn out vss vss vss sg13_lv_nmos w=0.75e-6 l=0.13e-6 ng=1
+xip out in vdd vdd sg13_lv_pmos w={1.5e-6*f} l=0.13e-6 ng={f}
+xdp out vdd vdd vdd sg13_lv_pmos w=1.5e-6 l=0.13e-6 ng=1
+.ends
+
 * Bypass transmission gate
 * on is high to bypass the segment, off its complement.
 .subckt bypass a b on off vdd vss f=16

@@ -24,24 +24,29 @@ corner() {
   esac
 }
 
-# Print one inverter instance: name in out fingers
+# Print one inverter instance: name in out fingers [form]
 inverter() {
   [[ $4 =~ ^[1-9][0-9]*$ ]] || { echo "run.sh: bad finger count '$4' for $1" >&2; return 1; }
-  local form=even
-  [ $(($4 % 2)) = 0 ] || form=odd
-  echo "x$1 $2 $3 vdd vss inverter_$form f=$4"
+  local parity=even kind=inverter
+  [ $(($4 % 2)) = 0 ] || parity=odd
+  case ${5:-starved} in
+    starved) ;;
+    plain) kind=plain ;;
+    *) echo "run.sh: unknown inverter form '$5' for $1" >&2; return 1 ;;
+  esac
+  echo "x$1 $2 $3 vdd vss ${kind}_$parity f=$4"
 }
 
 # Print the subckt drive of a driver set
 # Counted from pulse_in, the series gate sees an even number of inversions and the shunt gate an odd number.
 drive() {
-  local line input series shunt count node k path out
+  local line input series shunt form count node k path out
   local -a stages
-  line=$(awk -v s="$1" '$1 == s { print $2, $3, $4; found = 1 }
+  line=$(awk -v s="$1" '$1 == s { print $2, $3, $4, ($5 == "" ? "starved" : $5); found = 1 }
     END { if (!found) exit 1 }' "$here/sizes.txt") || { echo "run.sh: no driver set $1" >&2; return 1; }
-  read -r input series shunt <<< "$line"
+  read -r input series shunt form <<< "$line"
   echo ".subckt drive pulse_in drive drive_shunt vdd vss"
-  inverter input pulse_in buffered "$input" || return 1
+  inverter input pulse_in buffered "$input" "$form" || return 1
   for path in series shunt; do
     out=$([ $path = series ] && echo drive || echo drive_shunt)
     IFS=, read -ra stages <<< "${!path}"
@@ -52,9 +57,9 @@ drive() {
     node=buffered
     for ((k = 1; k <= count; k++)); do
       if [ $k = $count ]; then
-        inverter $path$k $node $out "${stages[$((k - 1))]}" || return 1
+        inverter $path$k $node $out "${stages[$((k - 1))]}" "$form" || return 1
       else
-        inverter $path$k $node $path$k "${stages[$((k - 1))]}" || return 1
+        inverter $path$k $node $path$k "${stages[$((k - 1))]}" "$form" || return 1
         node=$path$k
       fi
     done
@@ -159,14 +164,14 @@ fi
 runall() { printf '%s\n' "$@" | xargs -P "$jobs" -L 1 bash -c 'runcase "$@"' _; }
 
 # Chosen sizes
-driver=p48
+driver=q40
 order=124
-bypass=28/20/12
-length=1.5
+bypass=20
+length=1.3
 bodies=1
-shunt_length=1.3
+shunt_length=1.15
 
-drivers="p16 p32 p48 p64"
+drivers="p16 p32 p48 p64 q32 q40 q48"
 uniform="4 8 12 16 20 24 32"
 graded="24/16/12 28/20/12 32/24/16 36/24/12"
 lengths="1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7"
@@ -186,17 +191,17 @@ for l in $lengths; do
   for c in ff_cold ff_hot; do cases+=("s2_${l}_$c $driver $order $bypass $l $bodies $c 7"); done
 done
 for c in $corners; do
-  for r in 0 7; do cases+=("s3_${c}_$r $driver $order $bypass $length $bodies $c $r"); done
-  cases+=("r6_$c $driver $order $bypass $length $bodies $c 7 10 $shunt_length")
+  for r in 0 7; do cases+=("s3_${c}_$r $driver $order $bypass $length $bodies $c $r 10 $shunt_length"); done
+  cases+=("r6_$c $driver $order $bypass $length $bodies $c 7 10 $length")
 done
-for r in 1 2 3 4 5 6; do cases+=("s3_tt_$r $driver $order $bypass $length $bodies tt $r"); done
+for r in 1 2 3 4 5 6; do cases+=("s3_tt_$r $driver $order $bypass $length $bodies tt $r 10 $shunt_length"); done
 for o in $orders; do
   [ "$o" = "$order" ] && continue
-  for r in 0 1 2 3 4 5 6 7; do cases+=("order_${o}_$r $driver $o $bypass $length $bodies tt $r"); done
+  for r in 0 1 2 3 4 5 6 7; do cases+=("order_${o}_$r $driver $o $bypass $length $bodies tt $r 10 $shunt_length"); done
 done
 for w in $wires; do
   [ "$w" = 10 ] && continue
-  cases+=("cw_${w}_ss_hot $driver $order $bypass $length $bodies ss_hot 0 $w" "cw_${w}_ff_cold $driver $order $bypass $length $bodies ff_cold 7 $w")
+  cases+=("cw_${w}_ss_hot $driver $order $bypass $length $bodies ss_hot 0 $w $shunt_length" "cw_${w}_ff_cold $driver $order $bypass $length $bodies ff_cold 7 $w $shunt_length")
 done
 
 rm -f "$run"/res/*
@@ -269,7 +274,7 @@ label() {
   echo
   echo "### Step 3: ladder resistance at rsel 7"
   echo
-  echo "| corner | series (kohm) | shunt (kohm) | shunt with $shunt_length um bodies (kohm) |"
+  echo "| corner | series (kohm) | shunt (kohm) | shunt with $length um bodies (kohm) |"
   echo "| --- | --- | --- | --- |"
   for c in $corners; do echo "| $(label $c) | $(kohm s3_${c}_7 13) | $(kohm s3_${c}_7 14) | $(kohm r6_$c 14) |"; done
   echo
@@ -304,7 +309,7 @@ label() {
     echo
   done
   echo
-  echo "### Shunt bodies of $shunt_length um, rsel 7"
+  echo "### Shunt bodies of $length um (twice the series unit), rsel 7"
   echo
   echo "| corner | gate rise (ns) | gate fall (ns) | shunt rise (ns) | shunt fall (ns) |"
   echo "| --- | --- | --- | --- | --- |"
