@@ -1,11 +1,11 @@
 * uwb_ladder_series: written by tupra from cells/uwb_ladder_series.tcl; do not edit
 .subckt uwb_ladder_series a y b0 b1 b2 b0b b1b b2b vdd vss
-XMbypass_n0 a b0b node1 vss sg13_lv_nmos w=6u l=0.13u ng=8
-XMbypass_p0 a b0 node1 vdd sg13_lv_pmos w=12u l=0.13u ng=8
-XMbypass_n1 node1 b1b node2 vss sg13_lv_nmos w=6u l=0.13u ng=8
-XMbypass_p1 node1 b1 node2 vdd sg13_lv_pmos w=12u l=0.13u ng=8
-XMbypass_n2 node2 b2b y vss sg13_lv_nmos w=6u l=0.13u ng=8
-XMbypass_p2 node2 b2 y vdd sg13_lv_pmos w=12u l=0.13u ng=8
+XMbypass_n0 a b0b node1 vss sg13_lv_nmos w=15u l=0.13u ng=20
+XMbypass_p0 a b0 node1 vdd sg13_lv_pmos w=30u l=0.13u ng=20
+XMbypass_n1 node1 b1b node2 vss sg13_lv_nmos w=15u l=0.13u ng=20
+XMbypass_p1 node1 b1 node2 vdd sg13_lv_pmos w=30u l=0.13u ng=20
+XMbypass_n2 node2 b2b y vss sg13_lv_nmos w=15u l=0.13u ng=20
+XMbypass_p2 node2 b2 y vdd sg13_lv_pmos w=30u l=0.13u ng=20
 XMdummy_n0_1 vss vss a vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMdummy_n0_2 a vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMdummy_p0_1 vdd vdd a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
@@ -18,11 +18,11 @@ XMdummy_n2_1 vss vss node2 vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMdummy_n2_2 node2 vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1
 XMdummy_p2_1 vdd vdd node2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMdummy_p2_2 node2 vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-Xseg01 a node1 vss rppd w=0.5u l=2.4u b=0
-Xseg11 node1 seg1_1 vss rppd w=0.5u l=2.4u b=0
-Xseg12 seg1_1 node2 vss rppd w=0.5u l=2.4u b=0
-Xseg21 node2 seg2_1 vss rppd w=0.5u l=2.4u b=0
-Xseg22 seg2_1 seg2_2 vss rppd w=0.5u l=2.4u b=0
-Xseg23 seg2_2 seg2_3 vss rppd w=0.5u l=2.4u b=0
-Xseg24 seg2_3 y vss rppd w=0.5u l=2.4u b=0
+Xseg01 a node1 vss rppd w=0.5u l=1.3u b=0
+Xseg11 node1 seg1_1 vss rppd w=0.5u l=1.3u b=0
+Xseg12 seg1_1 node2 vss rppd w=0.5u l=1.3u b=0
+Xseg21 node2 seg2_1 vss rppd w=0.5u l=1.3u b=0
+Xseg22 seg2_1 seg2_2 vss rppd w=0.5u l=1.3u b=0
+Xseg23 seg2_2 seg2_3 vss rppd w=0.5u l=1.3u b=0
+Xseg24 seg2_3 y vss rppd w=0.5u l=1.3u b=0
 .ends uwb_ladder_series

@@ -4,32 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbypass_n0 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mbypass_n0 l=0.13u w=7.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l0_2 sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 20 30 0 1 {name=l0_3 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 20 0 0 1 {name=l0_4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mbypass_p0 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mbypass_p0 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l1_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 0 0 0 {name=l1_2 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 220 -30 0 1 {name=l1_3 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 220 0 0 1 {name=l1_4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mbypass_n1 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mbypass_n1 l=0.13u w=7.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l2_1 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 380 0 0 0 {name=l2_2 sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 420 30 0 1 {name=l2_3 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 420 0 0 1 {name=l2_4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mbypass_p1 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mbypass_p1 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l3_1 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 580 0 0 0 {name=l3_2 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 620 -30 0 1 {name=l3_3 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 620 0 0 1 {name=l3_4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mbypass_n2 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mbypass_n2 l=0.13u w=7.5u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l4_1 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 780 0 0 0 {name=l4_2 sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 820 30 0 1 {name=l4_3 sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 0 0 1 {name=l4_4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mbypass_p2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mbypass_p2 l=0.13u w=15u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l5_1 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 980 0 0 0 {name=l5_2 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 1020 -30 0 1 {name=l5_3 sig_type=std_logic lab=y}
@@ -94,46 +94,46 @@ C {lab_pin.sym} 1020 430 0 1 {name=l17_1 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 980 400 0 0 {name=l17_2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 370 0 1 {name=l17_3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 1 {name=l17_4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=seg01 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=seg01 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l18_1 sig_type=std_logic lab=a}
 C {lab_pin.sym} 0 630 0 1 {name=l18_2 sig_type=std_logic lab=seg0_1}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=seg02 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=seg02 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 1 {name=l19_1 sig_type=std_logic lab=seg0_1}
 C {lab_pin.sym} 200 630 0 1 {name=l19_2 sig_type=std_logic lab=node1}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=seg11 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=seg11 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 1 {name=l20_1 sig_type=std_logic lab=node1}
 C {lab_pin.sym} 400 630 0 1 {name=l20_2 sig_type=std_logic lab=seg1_1}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=seg12 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=seg12 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 1 {name=l21_1 sig_type=std_logic lab=seg1_1}
 C {lab_pin.sym} 600 630 0 1 {name=l21_2 sig_type=std_logic lab=seg1_2}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=seg13 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=seg13 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 1 {name=l22_1 sig_type=std_logic lab=seg1_2}
 C {lab_pin.sym} 800 630 0 1 {name=l22_2 sig_type=std_logic lab=seg1_3}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=seg14 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=seg14 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 1 {name=l23_1 sig_type=std_logic lab=seg1_3}
 C {lab_pin.sym} 1000 630 0 1 {name=l23_2 sig_type=std_logic lab=node2}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=seg21 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=seg21 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l24_1 sig_type=std_logic lab=node2}
 C {lab_pin.sym} 0 830 0 1 {name=l24_2 sig_type=std_logic lab=seg2_1}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=seg22 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=seg22 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 1 {name=l25_1 sig_type=std_logic lab=seg2_1}
 C {lab_pin.sym} 200 830 0 1 {name=l25_2 sig_type=std_logic lab=seg2_2}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=seg23 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=seg23 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 1 {name=l26_1 sig_type=std_logic lab=seg2_2}
 C {lab_pin.sym} 400 830 0 1 {name=l26_2 sig_type=std_logic lab=seg2_3}
-C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=seg24 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=seg24 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 770 0 1 {name=l27_1 sig_type=std_logic lab=seg2_3}
 C {lab_pin.sym} 600 830 0 1 {name=l27_2 sig_type=std_logic lab=seg2_4}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=seg25 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=seg25 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 1 {name=l28_1 sig_type=std_logic lab=seg2_4}
 C {lab_pin.sym} 800 830 0 1 {name=l28_2 sig_type=std_logic lab=seg2_5}
-C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=seg26 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=seg26 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 1 {name=l29_1 sig_type=std_logic lab=seg2_5}
 C {lab_pin.sym} 1000 830 0 1 {name=l29_2 sig_type=std_logic lab=seg2_6}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=seg27 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=seg27 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l30_1 sig_type=std_logic lab=seg2_6}
 C {lab_pin.sym} 0 1030 0 1 {name=l30_2 sig_type=std_logic lab=seg2_7}
-C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=seg28 w=0.5u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1000 0 0 {name=seg28 w=0.5u l=1.15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 970 0 1 {name=l31_1 sig_type=std_logic lab=seg2_7}
 C {lab_pin.sym} 200 1030 0 1 {name=l31_2 sig_type=std_logic lab=y}
 C {ipin.sym} -200 -200 0 0 {name=p_a lab=a}
