@@ -87,20 +87,20 @@ body after Magic writes the GDS.
 
 Every port is labelled on metal drawn in the cell. The table gives the pins of
 ``uwb_ladder_series``, measured from the cell's lower left corner.
-``uwb_ladder_shunt`` has the same heights, its gate bars start at 3.645,
-10.405 and 18.965 um, and its y pin at 16.945 um.
+``uwb_ladder_shunt`` has the same heights, its gate bars start at 6.705,
+16.525 and 28.145 um, and its y pin at 23.065 um.
 
 ====== ======= ======================== =======================================
 port   layer   x (um)                   y (um)
 ====== ======= ======================== =======================================
 a      Metal2  west edge to 0.5         2.18 to 2.48, the delay cell's in and out
-y      Metal2  18.325 to the east edge  4.635 to 4.835, under the vdd rail
-b0b    Metal2  5.685 to 6.405           1.93 to 2.13, between the rows
-b0     Metal2  5.685 to 6.405           2.41 to 2.61, between the rows
-b1b    Metal2  13.585 to 14.305         1.93 to 2.13
-b1     Metal2  13.585 to 14.305         2.41 to 2.61
-b2b    Metal2  22.385 to 23.105         1.93 to 2.13
-b2     Metal2  22.385 to 23.105         2.41 to 2.61
+y      Metal2  30.565 to the east edge  4.635 to 4.835, under the vdd rail
+b0b    Metal2  11.805 to 12.525         1.93 to 2.13, between the rows
+b0     Metal2  11.805 to 12.525         2.41 to 2.61, between the rows
+b1b    Metal2  25.825 to 26.545         1.93 to 2.13
+b1     Metal2  25.825 to 26.545         2.41 to 2.61
+b2b    Metal2  40.745 to 41.465         1.93 to 2.13
+b2     Metal2  40.745 to 41.465         2.41 to 2.61
 vdd    Metal1  whole width              5.10 to 5.44, the rail
 vss    Metal1  whole width              0 to 0.34, the rail
 ====== ======= ======================== =======================================
@@ -118,32 +118,36 @@ The footprints come from ``build/footprint/`` after ``make``.
 ===================== ============== ============== ============== ======= ===============
 cell                  unit           NMOS           PMOS           width   area
 ===================== ============== ============== ============== ======= ===============
-``uwb_ladder_series`` 0.5 x 2.4 x 1  0.75/0.13 x 8  1.5/0.13 x 8   27.500  155.65 um\ :sup:`2`
-``uwb_ladder_shunt``  0.5 x 2.4 x 2  0.75/0.13 x 4  1.5/0.13 x 4   27.680  156.67 um\ :sup:`2`
+``uwb_ladder_series`` 0.5 x 1.3 x 1  0.75/0.13 x 20 1.5/0.13 x 20  45.860  259.57 um\ :sup:`2`
+``uwb_ladder_shunt``  0.5 x 1.15 x 2 0.75/0.13 x 10 1.5/0.13 x 10  36.860  208.63 um\ :sup:`2`
 ===================== ============== ============== ============== ======= ===============
 
 The unit is w by l in um times bodies, the gates w/l in um times fingers, and
 both cells are 5.660 um high with one dummy at each row end and no ring. The
-shunt unit is twice the series unit for the shunt switch's half width. Neither
-cell has a ring of its own, because both are meant to stand inside one p-tap
-group ring of the gate drive. Their sizes wait on the edge study.
+shunt ladder has half the bypass gates of the series one for the shunt
+switch's half width, and a unit of about 1.8 times the series unit, which
+matches the edges of the two switch gates at code 7. The document "Gate drive
+sizing" gives the steps that chose these sizes. Neither cell has a ring of its own, because both stand inside the one
+p-tap group ring of the gate-drive cell ``uwb_gate``.
 
 Sign-off
 --------
 
 Both cells stand in ``[library]`` of ``signoff/uwb_timing.toml``. The run on
-2026-12-23, after ``make`` and ``make views``, was::
+2026-12-23 with the chosen sizes, after ``make`` and ``make views``, was::
 
     signoff run signoff/uwb_timing.toml --only drc,lvs,pex,rebuilt
 
-It passed for both cells, along with the rest of the library. DRC found no
-violation. LVS matched 25 devices (6 bypass halves, 12 dummies and 7 bodies of
-0.5 by 2.4 um) and 10 ports in ``uwb_ladder_series``, and 32 devices with 14
-bodies in ``uwb_ladder_shunt``. Extraction gave 32.53 fF and 27.66 fF of
-wiring, and the committed views equal a fresh build. ``scripts/extblock.py``
-found 7 and 14 bodies.
+It passed for both cells, along with the rest of the library and the cell
+``uwb_gate``, in which the shunt ladder stands in a mirrored row. DRC found
+no violation. LVS matched 25 devices and 12 nets in each cell, after netgen
+merged the bodies of each segment (7 bodies of 0.5 by 1.3 um in
+``uwb_ladder_series``, 14 of 0.5 by 1.15 um in ``uwb_ladder_shunt``).
+Extraction gave 62.25 fF and 40.92 fF of wiring, and the committed views
+equal a fresh build.
 
-Two more runs of the same day check what the library cells do not show. Their
+Two more runs of the same day, with the first sizes of the cells (units of
+2.4 um, 8 and 4 bypass fingers), check what the library cells do not show. Their
 configurations sit in ``build/test_ladder/``, include
 ``signoff/uwb_timing.limits.toml``, and list the cells under ``[library]``
 with ``layout = "build/test_ladder/gds/{cell}.gds"`` and
@@ -164,8 +168,9 @@ with ``layout = "build/test_ladder/gds/{cell}.gds"`` and
 What was not run
 ----------------
 
-- No simulation. The segment resistance, the bypass gates' on resistance and
-  the edges at the switch gate have not been measured.
+- The ladders alone were not simulated. The document "Gate drive sizing"
+  gives the ladder resistance and the edges at the switch gates at schematic
+  level, with the drivers and the switch in place.
 - The antenna rules, which ``signoff`` does not run.
-- A row mirrored under another was not drawn. The rails and taps equal the
-  delay cell's, which the block already mirrors.
+- A ladder row mirrored under another stands only in ``uwb_gate``, where it
+  passes DRC and LVS. It was not drawn apart.
