@@ -63,14 +63,16 @@ of the three, or `name` differs from the file name. Lengths are in um.
 | Key | Meaning |
 |---|---|
 | `name` | Cell name, equal to the file name |
-| `primitive` | `delay_cell`, `mirror` or `mux_leaf` so far |
+| `primitive` | `delay_cell`, `mirror`, `mux_leaf`, `ladder` or `rf_switch` |
 | `ring` | `none`, or `{type ptap width W sides {n e s w}}`: a closed tap ring whose listed sides carry contacts and Metal1 |
 | `rows` | Rows the fingers are folded into (the delay cell draws one) |
 | `dummies` | Dummy fingers at each end of a row, gate and outer diffusion tied to the row's rail |
-| `stages` | For `delay_cell`, one dict per stage with the device groups `inverter_n`, `inverter_p`, `starving_n`, `starving_p`, each `{device D w W l L fingers F}` with `w` per finger |
+| `stages` | For `delay_cell`, one dict per stage with the device groups `inverter_n`, `inverter_p`, `starving_n`, `starving_p`, each `{device D w W l L fingers F}` with `w` per finger; a stage without the two starving groups is a plain inverter and needs `bias rails` |
 | `bias` | For `delay_cell`, optional: `pins` (the default) or `rails`, which ties the starving gates to the rails inside the cell and drops `vbn`, `vbp` and their tracks |
 | `device`, `w`, `l`, `switch`, `legs`, `resistor` | For `mirror`: the polarity, one mirror finger, one source-switch finger, the legs with their fingers, drain (`ref` or `out`) and switch gate nets, and an optional `rppd` reference chain |
 | `n`, `p` | For `mux_leaf`: `{device D w W l L fingers F}` of the NMOS and PMOS of both gates |
+| `unit`, `bypass_n`, `bypass_p` | For `ladder`: `{device rppd w W l L bodies B}` of one unit, and `{device D w W l L fingers F}` of the NMOS and PMOS of each bypass gate |
+| `series`, `shunt`, `height` | For `rf_switch`: `{device sg13_lv_nmos w W l L fingers F}` of the two switches, and an optional cell height that lets the switch stand in a row |
 
 A delay cell stage is an inverter between a starving PMOS (gate `vbp`) and a
 starving NMOS (gate `vbn`). Its ports are `in out vbn vbp vdd vss`. Within a
@@ -93,9 +95,15 @@ netlist view, as they are drawn.
 | `uwb_mux_leaf_min` | Two minimum transmission gates, y = s ? a : b, for the first mux level and the select compare |
 | `uwb_mux_leaf` | The same with wider gates, for the later mux levels |
 | `uwb_mux_leaf_gate` | The same with two fingers of 0.3/0.6 um, for the AND gate, its always-on copies and the hold |
+| `uwb_inverter_plain` | One plain inverter stage of one finger, for the gate drive's input and code complements |
+| `uwb_gate_drive_series` | Three plain inverters of 4, 14 and 40 fingers that drive the series ladder |
+| `uwb_gate_drive_shunt` | Four plain inverters of 2, 6, 12 and 20 fingers that drive the shunt ladder |
+| `uwb_ladder_series` | Gate resistor of the series switch: `rppd` segments of 1, 2 and 4 units of one 0.5 x 1.3 um body, each bypassed by a transmission gate of 20 fingers, ports `a y b0 b1 b2 b0b b1b b2b vdd vss` |
+| `uwb_ladder_shunt` | The same for the shunt switch, with units of two 0.5 x 1.15 um bodies and bypass gates of 10 fingers |
+| `uwb_rf_switch` | Series NMOS of 16 x 3 um and shunt NMOS of 8 x 3 um with gate rings, ports `rfin rfout gs gsh vss` |
 
-The pages "Delay cell", "Mirror" and "Mux leaf" in `doc/` describe the
-primitives, the first with its measured figures.
+The pages "Delay cell", "Mirror", "Mux leaf" and "Ladder" in `doc/` describe
+the primitives, the first with its measured figures.
 
 ## Floorplans
 
@@ -103,7 +111,8 @@ A block's floorplan `blocks/NAME/floorplan.tcl` is a Tcl dict with the keys
 `name`, `groups`, `straps`, `ports` and `nets`, in um. Each group has a
 corner `at`, a `ring` as in the cell dicts, and either `rows` of abutted
 cells of equal height (every second row mirrored, so neighbouring rows share a
-rail) or `cells`, each placed at `{X Y}` from the group's corner, where X may be
+rail, and `gap W` keeps two cells of a row W um apart with the rails carried
+across) or `cells`, each placed at `{X Y}` from the group's corner, where X may be
 a pin of a cell placed before, `{INST.PIN ?e|w? ?SHIFT?}`, so that a cell
 follows the cells it serves. A strap runs
 on `m1` to `m4` along a path of horizontal and vertical steps. A path starts at
@@ -115,6 +124,18 @@ small pads in the top cell, at a pin, a point or the end of a strap. The
 build stops with a message that names the file and the key on an unknown or
 missing key, a value off the grid, a cell that is not built, a missing pin or
 a diagonal step.
+
+## The gate-drive cell
+
+`uwb_gate` (`blocks/uwb_gate/`) shapes the gates of the RF switch: an input
+inverter, the series and shunt drivers, the two ladders on one code
+`rsel[2:0]` with its complements made inside, and the switch, all in one
+p-tap ring. Its ports are `pulse_in`, `rsel[2:0]`, `rfin`, `rfout`, `vdd` and
+`vss`, and the switch gates `gate` and `gate_shunt` are labelled. It is placed
+by its floorplan like a block and signed off as a cell of its own. The
+document "Gate drive" in `doc/` gives its design and figures, and the
+document "Gate drive sizing" (`benches/gate_sizing/`) the schematic-level
+bench that chose its sizes. The block `uwb_timing` does not place it yet.
 
 ## The block and its benches
 
@@ -157,7 +178,7 @@ the design and its figures.
 | Path | Contents |
 |---|---|
 | `tupra/` | The Tcl package: dict checking, layout rule table, drawing, MOS rows, resistors, primitives, floorplan, view writers |
-| `blocks/` | Floorplan dicts of the blocks |
+| `blocks/` | Floorplans and hand-drawn schematics of the blocks and of the gate-drive cell |
 | `cells/` | One dict per generated cell |
 | `views/` | Committed netlists, symbols and schematics |
 | `benches/` | xschem testbenches, ngspice benches and post scripts |
