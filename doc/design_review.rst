@@ -61,8 +61,15 @@ concerns does not exist in this repository, and its row stays on
    * - R4
      - The largest resistor code gives a falling edge under 1.0 ns at ff, -40 C.
      - high
-     - Bypass gates sized first, then the resistor units; not built yet.
-     - Not built yet (``edge`` bench).
+     - Bypass gates sized first (20 fingers of 0.75/1.5 um with plain drivers
+       ending in 40 fingers: 0.190 ns at code 0, ss, 125 C), then the unit
+       with those gates in place (one body of 0.5 x 1.3 um: 1.216 ns at
+       code 7, ff, -40 C). The ladder needs 5.2 kohm at bcs, -40 C, not the
+       8 kohm of the plan, because the off bypass gates load the inner nodes.
+       Built in the cell ``uwb_gate``; the code law folds from code 3 to 4.
+     - Schematic-level bench of document "Gate drive sizing"; an early look at
+       the extracted cell (document "Gate drive", 1.341 ns at ff, -40 C); the
+       ``edge`` bench is not built yet.
    * - R5
      - The ``small_shunt`` fault may not fail row 4.
      - high
@@ -72,8 +79,12 @@ concerns does not exist in this repository, and its row stays on
    * - R6
      - The shunt gate's time constant is half the series gate's.
      - medium
-     - Shunt ladder unit scaled by the switch width ratio; not built yet.
-     - Not built yet (``edge`` and ``burst`` benches).
+     - The shunt ladder has half the bypass gates and a unit of about 1.8
+       times the series one. Twice the unit left the shunt edges 11 to 14 %
+       slower at code 7; the chosen unit brings them within 3.2 % at all five
+       corners, at schematic level with 10 fF on each gate.
+     - Document "Gate drive sizing", section "Matching of the two gates"; the
+       ``edge`` and ``burst`` benches are not built yet.
    * - R7
      - Insertion loss cannot be measured with the pulse held high.
      - medium
@@ -83,8 +94,9 @@ concerns does not exist in this repository, and its row stays on
      - A metal short across the ladder crashes the edge bench.
      - high
      - Separate buffers for ``pulse`` and the ladder input after the hold
-       leaf, built in the block's gate row. The ladder input carries no label.
-       The ladder is not built yet.
+       leaf, built in the block's gate row. In ``uwb_gate`` the ladder inputs,
+       the driver outputs, carry no label, and ``gate`` and ``gate_shunt``
+       are labelled. The block does not place ``uwb_gate`` yet.
      - LVS of the block; the faults with the ladder are not built yet
        (faulted extraction, ``shorted_gate_resistor`` fault).
    * - R9
