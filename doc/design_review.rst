@@ -74,7 +74,8 @@ concerns does not exist in this repository, and its row stays on
      - The ``small_shunt`` fault may not fail row 4.
      - high
      - None to the switch: a design is not made worse to catch a fault. The
-       fault is planted as specified once the switch exists.
+       switch exists in ``uwb_gate``; the fault is planted as specified with
+       the gate characterisation, which is not built yet.
      - Not built yet (``small_shunt`` fault entry).
    * - R6
      - The shunt gate's time constant is half the series gate's.
