@@ -258,21 +258,10 @@ proc tupra::delay_cell::draw {cell} {
     # Rails with their taps, kept in from the edges so that abutted cells
     # keep pSD spacing and the n-well enclosure of its tie
     set half_cut [expr {[tupra::rule Cnt.a] / 2}]
-    set tap_height [expr {$rail - 40}]
-    set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
-    set n_inset [tupra::rule NW.e]
-    set n_tap_top [expr {$height - $n_inset}]
-    set n_tap_bottom [expr {$n_tap_top - $tap_height}]
     tupra::draw::rect m1 0 0 $width $rail
-    set p_tap_bottom [tupra::rule pSD.c1]
-    set p_tap_middle [expr {$p_tap_bottom + $tap_height / 2}]
-    tupra::draw::rect psd $p_inset $p_tap_bottom [expr {$width - $p_inset}] [expr {$p_tap_bottom + $tap_height}]
-    tupra::draw::rect psc [expr {$p_inset + 70}] [expr {$p_tap_middle - $half_cut}] \
-        [expr {$width - $p_inset - 70}] [expr {$p_tap_middle + $half_cut}]
+    tupra::draw::p_tap 0 $width $rail
+    set n_tap_top [tupra::draw::n_tap 0 $width $height $rail]
     tupra::draw::rect m1 0 $rail_bottom $width [expr {$n_tap_top + 20}]
-    tupra::draw::rect nsd $n_inset $n_tap_bottom [expr {$width - $n_inset}] $n_tap_top
-    tupra::draw::rect nsc [expr {$n_inset + 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 - $half_cut}] \
-        [expr {$width - $n_inset - 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 + $half_cut}]
     tupra::draw::rect nwell 0 $signal_y $width $height
 
     # Bias tracks across the whole cell

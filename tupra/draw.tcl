@@ -101,6 +101,36 @@ proc tupra::draw::via3 {x y} {
     centred via3 $x $y $region $region
 }
 
+# Contacted p-tap of a row cell's vss rail from x0 to x1, kept in from both
+# ends so that abutted cells keep their pSD space
+proc tupra::draw::p_tap {x0 x1 rail} {
+    set height [expr {$rail - 40}]
+    set half_cut [expr {[tupra::rule Cnt.a] / 2}]
+    set inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
+    set enclosure [tupra::rule Cnt.c]
+    set bottom [tupra::rule pSD.c1]
+    set middle [expr {$bottom + $height / 2}]
+    rect psd [expr {$x0 + $inset}] $bottom [expr {$x1 - $inset}] [expr {$bottom + $height}]
+    rect psc [expr {$x0 + $inset + $enclosure}] [expr {$middle - $half_cut}] \
+        [expr {$x1 - $inset - $enclosure}] [expr {$middle + $half_cut}]
+}
+
+# Contacted n-tap of a row cell's vdd rail from x0 to x1, held the n-well
+# enclosure under the cell's top; returns the tap's top
+proc tupra::draw::n_tap {x0 x1 top rail} {
+    set height [expr {$rail - 40}]
+    set half_cut [expr {[tupra::rule Cnt.a] / 2}]
+    set inset [tupra::rule NW.e]
+    set enclosure [tupra::rule Cnt.c]
+    set tap_top [expr {$top - $inset}]
+    set tap_bottom [expr {$tap_top - $height}]
+    set middle [expr {($tap_bottom + $tap_top) / 2}]
+    rect nsd [expr {$x0 + $inset}] $tap_bottom [expr {$x1 - $inset}] $tap_top
+    rect nsc [expr {$x0 + $inset + $enclosure}] [expr {$middle - $half_cut}] \
+        [expr {$x1 - $inset - $enclosure}] [expr {$middle + $half_cut}]
+    return $tap_top
+}
+
 # Poly contact and Via1 stacked, on one Metal1 pad
 proc tupra::draw::poly_via {x y} {
     poly_contact $x $y

@@ -406,23 +406,13 @@ proc tupra::ladder::draw {cell} {
 
     # Draw the rails with their taps. The n-well and its tap cover the bypass
     # gates only.
-    set tap_height [expr {$rail - 40}]
     set rail_bottom [dict get $plan rail_bottom]
-    set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
-    set n_inset [tupra::rule NW.e]
-    set n_tap_top [expr {$pitch - $n_inset}]
-    set n_tap_bottom [expr {$n_tap_top - $tap_height}]
-    set p_tap_bottom [tupra::rule pSD.c1]
-    set p_tap_middle [expr {$p_tap_bottom + $tap_height / 2}]
-    tupra::draw::rect psd $p_inset $p_tap_bottom [expr {$width - $p_inset}] [expr {$p_tap_bottom + $tap_height}]
-    tupra::draw::rect psc [expr {$p_inset + 70}] [expr {$p_tap_middle - $half_cut}] \
-        [expr {$width - $p_inset - 70}] [expr {$p_tap_middle + $half_cut}]
+    tupra::draw::p_tap 0 $width $rail
+    set n_tap_top [expr {$pitch - [tupra::rule NW.e]}]
     foreach well $wells {
         lassign $well well_x0 well_x1
         tupra::draw::rect nwell $well_x0 $well_bottom $well_x1 $pitch
-        tupra::draw::rect nsd [expr {$well_x0 + $n_inset}] $n_tap_bottom [expr {$well_x1 - $n_inset}] $n_tap_top
-        tupra::draw::rect nsc [expr {$well_x0 + $n_inset + 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 - $half_cut}] \
-            [expr {$well_x1 - $n_inset - 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 + $half_cut}]
+        tupra::draw::n_tap $well_x0 $well_x1 $pitch $rail
     }
     tupra::draw::pin vdd [expr {[lsearch $ports vdd] + 1}] m1 0 $rail_bottom $width [expr {$n_tap_top + 20}]
     tupra::draw::pin vss [expr {[lsearch $ports vss] + 1}] m1 0 0 $width $rail

@@ -1110,23 +1110,15 @@ proc tupra::mirror::draw {cell} {
                 set tap_x0 $band_x
             }
         }
-        set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
-        set n_inset [tupra::rule NW.e]
-        set n_tap_top [expr {$height - $n_inset}]
-        set n_tap_bottom [expr {$n_tap_top - $tap_height}]
-        set p_tap_bottom [tupra::rule pSD.c1]
-        set p_tap_middle [expr {$p_tap_bottom + $tap_height / 2}]
-        tupra::draw::rect psd [expr {$tap_x0 + $p_inset}] $p_tap_bottom [expr {$width - $p_inset}] [expr {$p_tap_bottom + $tap_height}]
-        tupra::draw::rect psc [expr {$tap_x0 + $p_inset + 70}] [expr {$p_tap_middle - $half_cut}] \
-            [expr {$width - $p_inset - 70}] [expr {$p_tap_middle + $half_cut}]
+        tupra::draw::p_tap $tap_x0 $width $rail_width
         # A PMOS cell's n-well and its tap leave the resistor out
         set well_x0 0
         if {$resistor ne "none" && ($type eq "p" || $band_top < $total)} {
             set well_x0 $band_x
         }
-        tupra::draw::rect nsd [expr {$well_x0 + $n_inset}] $n_tap_bottom [expr {$width - $n_inset}] $n_tap_top
-        tupra::draw::rect nsc [expr {$well_x0 + $n_inset + 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 - $half_cut}] \
-            [expr {$width - $n_inset - 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 + $half_cut}]
+        set n_tap_top [tupra::draw::n_tap $well_x0 $width $height $rail_width]
+        set n_tap_bottom [expr {$n_tap_top - $tap_height}]
+        set p_tap_bottom [tupra::rule pSD.c1]
         if {$type eq "n"} {
             set well_bottom [expr {$n_tap_bottom - [tupra::rule NW.e]}]
             if {$well_bottom < $y1 + [tupra::rule NW.d]} {

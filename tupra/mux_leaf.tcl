@@ -309,19 +309,8 @@ proc tupra::mux_leaf::draw {cell} {
         [expr {$edge_y - $half_track}] $width [expr {$edge_y + $half_track}]
 
     # Rails with their taps, as in the delay cell
-    set tap_height [expr {$rail - 40}]
-    set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
-    set n_inset [tupra::rule NW.e]
-    set n_tap_top [expr {$pitch - $n_inset}]
-    set n_tap_bottom [expr {$n_tap_top - $tap_height}]
-    set p_tap_bottom [tupra::rule pSD.c1]
-    set p_tap_middle [expr {$p_tap_bottom + $tap_height / 2}]
-    tupra::draw::rect psd $p_inset $p_tap_bottom [expr {$width - $p_inset}] [expr {$p_tap_bottom + $tap_height}]
-    tupra::draw::rect psc [expr {$p_inset + 70}] [expr {$p_tap_middle - $half_cut}] \
-        [expr {$width - $p_inset - 70}] [expr {$p_tap_middle + $half_cut}]
-    tupra::draw::rect nsd $n_inset $n_tap_bottom [expr {$width - $n_inset}] $n_tap_top
-    tupra::draw::rect nsc [expr {$n_inset + 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 - $half_cut}] \
-        [expr {$width - $n_inset - 70}] [expr {($n_tap_bottom + $n_tap_top) / 2 + $half_cut}]
+    tupra::draw::p_tap 0 $width $rail
+    set n_tap_top [tupra::draw::n_tap 0 $width $pitch $rail]
     tupra::draw::rect nwell 0 $well_bottom $width $pitch
     tupra::draw::pin vdd [expr {[lsearch $ports vdd] + 1}] m1 0 $rail_bottom $width [expr {$n_tap_top + 20}]
     tupra::draw::pin vss [expr {[lsearch $ports vss] + 1}] m1 0 0 $width $rail

@@ -298,14 +298,7 @@ proc tupra::rf_switch::draw {cell} {
     }
 
     # Draw the vss rail over its p-tap, kept in from the edges as in the delay cell
-    set tap_height [expr {$rail - 40}]
-    set p_inset [expr {[tupra::rule pSD.c1] + [tupra::rule pSD.b] / 2}]
-    set p_tap_bottom [tupra::rule pSD.c1]
-    set p_tap_middle [expr {$p_tap_bottom + $tap_height / 2}]
-    tupra::draw::rect psd $p_inset $p_tap_bottom [expr {$width - $p_inset}] [expr {$p_tap_bottom + $tap_height}]
-    set enclosure [tupra::rule Cnt.c]
-    tupra::draw::rect psc [expr {$p_inset + $enclosure}] [expr {$p_tap_middle - $half_cut}] \
-        [expr {$width - $p_inset - $enclosure}] [expr {$p_tap_middle + $half_cut}]
+    tupra::draw::p_tap 0 $width $rail
     tupra::draw::pin vss [expr {[lsearch $ports vss] + 1}] m1 0 0 $width $rail
 
     list 0 0 $width [dict get $cell height]
