@@ -49,7 +49,6 @@ def tied_ports():
     assert "XMstarving_p1 psource1 vss vdd vdd" in netlist, netlist
 
 
-
 def plain_stages():
     code, output, made, netlist = views("plain_cell", keep="plain_cell.spice")
     assert code == 0, output
@@ -167,7 +166,6 @@ def switch_lines(case, lines, absent=()):
         for word in absent:
             assert word not in netlist, f"'{word}' in: {netlist}"
     return run
-
 
 
 def ladder_builds():
