@@ -313,6 +313,32 @@ done
     echo
   fi
 
+  # Check the DFT against the AC run at the worst code, and the slow edge against the hand estimate
+  if [[ " $corners " == *" tt "* ]]; then
+    echo "### Checks at tt"
+    echo
+    if [[ " $parts " == *" iso "* ]]; then
+      worst=$(basename "$(figure worst_file "$run/$label/tt/isolation.txt")" .txt) || true
+      dft=$(figure worst_db "$run/$label/tt/isolation.txt") || true
+      ac=$(figure ac_db "$run/$label/tt/$worst/ngspice.log") || true
+      if line=$("$python" "$post/agree.py" isolation_dft_ac --db 1 "$dft" "$ac" 2>&1); then
+        echo "- $line"
+      else
+        echo "- failed: $line"
+      fi
+    fi
+    if [[ " $parts " == *" edge "* && " $parts " == *" hand "* ]]; then
+      slow=$(figure slow_ns "$run/$label/tt/edges.txt") || true
+      estimate=$(awk -v r="$ohm" -v c="$farad" 'BEGIN { printf "%.6g", 2.2 * r * c * 1e-15 * 1e9 }')
+      if line=$("$python" "$post/agree.py" slow_edge_hand --ratio 1.5 "$slow" "$estimate" 2>&1); then
+        echo "- $line"
+      else
+        echo "- failed: $line"
+      fi
+    fi
+    echo
+  fi
+
   echo "### Run time of each deck (s)"
   echo
   echo "| corner | deck | time |"
