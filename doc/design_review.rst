@@ -67,30 +67,43 @@ concerns does not exist in this repository, and its row stays on
        code 7, ff, -40 C). The ladder needs 5.2 kohm at bcs, -40 C, not the
        8 kohm of the plan, because the off bypass gates load the inner nodes.
        Built in the cell ``uwb_gate``; the code law folds from code 3 to 4.
-     - Schematic-level bench of document "Gate drive sizing"; an early look at
-       the extracted cell (document "Gate drive", 1.341 ns at ff, -40 C); the
-       ``edge`` bench is not built yet.
+     - Schematic-level bench of document "Gate drive sizing"; the extracted
+       cell at five corners (document "Gate drive characterisation"): slow
+       edge 1.341 ns at ff, -40 C and 1.345 ns at ff, 125 C, fast edge
+       0.191 ns at ss, 125 C. The block's ``edge`` bench is not built yet.
    * - R5
      - The ``small_shunt`` fault may not fail row 4.
      - high
      - None to the switch: a design is not made worse to catch a fault. The
-       switch exists in ``uwb_gate``; the fault is planted as specified with
-       the gate characterisation, which is not built yet.
-     - Not built yet (``small_shunt`` fault entry).
+       fault is planted as specified (``tests/faults/small_shunt.patch``).
+       On the extracted cell it takes the least isolation to 29.12 to
+       29.56 dB, under the 30 dB of row 4 at every corner by 0.4 to 0.9 dB,
+       against 36.43 dB at least for the clean cell. The extracted coupling
+       of ``rfin`` to ``rfout`` leaves the clean cell less isolation than the
+       plan's schematic figure, so the shunt matters more than feared. The
+       margin is thin.
+     - Isolation decks on the faulted extraction (document "Gate drive
+       characterisation", section "The small_shunt fault"); no ``[[fault]]``
+       entry until the block's ``rf`` bench exists.
    * - R6
      - The shunt gate's time constant is half the series gate's.
      - medium
      - The shunt ladder has half the bypass gates and a unit of about 1.8
        times the series one. Twice the unit left the shunt edges 11 to 14 %
        slower at code 7; the chosen unit brings them within 3.2 % at all five
-       corners, at schematic level with 10 fF on each gate.
-     - Document "Gate drive sizing", section "Matching of the two gates"; the
-       ``edge`` and ``burst`` benches are not built yet.
+       corners, at schematic level with 10 fF on each gate, and within 2.5 to
+       4.1 % on the extracted cell.
+     - Documents "Gate drive sizing", section "Matching of the two gates",
+       and "Gate drive characterisation"; the ``burst`` bench is not built
+       yet.
    * - R7
      - Insertion loss cannot be measured with the pulse held high.
      - medium
-     - Measured on the flat top of the longest pulse; not built yet.
-     - Not built yet (``rf`` bench).
+     - Measured on the flat top of the longest pulse in the block; not built
+       yet. The cell alone can hold ``pulse_in`` high: 1.29 dB at tt and
+       1.86 dB at ss, 125 C on the extracted cell, against 2 dB.
+     - Document "Gate drive characterisation" for the cell; the block's
+       ``rf`` bench is not built yet.
    * - R8
      - A metal short across the ladder crashes the edge bench.
      - high

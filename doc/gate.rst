@@ -176,18 +176,93 @@ The fast edge keeps 60 ps of margin at ss 125 C and the slow edge 0.216 ns at
 ff -40 C. Each 10 fF more on the gates adds about 9 ps to the fast edge and
 0.11 ns to the slow one.
 
-An early look at the extracted cell agrees. A deck written by hand around
-the netlist ``build/signoff/uwb_timing/netlists/uwb_gate.spice`` of the
-sign-off run below, with the same source, 50 ohm loads and step, gave
-0.191 ns (the rise) at code 0, ss 125 C, and 1.341 ns and 1.345 ns (the fall)
-at code 7, ff -40 C and ff 125 C (2026-12-23, deck not kept). The
-characterisation of the extracted cell at every corner, with the carrier, is
-still to come.
-
 The code law is not monotonic. At tt the gate fall is 0.903 ns at code 3 and
 0.662 ns at code 4, because at code 3 the bypass gate of the 4-unit segment
 is on and its channel capacitance sits behind three units. No order of the
 segments removes the fold (document "Gate drive sizing", section "Trim law").
+
+Extracted cell
+--------------
+
+The document "Gate drive characterisation" measures the extracted cell at
+the five corners, with a 4 GHz sine of 0.4 V peak behind 50 ohm at ``rfin``
+and 50 ohm at ``rfout`` as the only ideal parts besides the supplies and the
+pulse. The netlist is the extraction of the sign-off run below, and every
+figure here comes from ``benches/gate/run.sh`` on that netlist (2026-12-23,
+run folder ``/tmp/runs/helper26/final``). The fast edge is the slower of the
+two edges at ``gate`` at code 0, the slow edge the faster of the two at
+code 7, the isolation the least over the eight codes with ``pulse_in`` low,
+and the insertion loss is taken with ``pulse_in`` held high at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast edge (ns)
+     - Slow edge (ns)
+     - Isolation (dB), code
+     - Insertion loss (dB)
+   * - tt 1.20 V 27 C
+     - 0.129
+     - 1.428
+     - 38.35, 6
+     - 1.29
+   * - ss 1.08 V -40 C
+     - 0.185
+     - 1.524
+     - 37.52, 6
+     - 1.57
+   * - ss 1.08 V 125 C
+     - 0.191
+     - 1.537
+     - 36.43, 6
+     - 1.86
+   * - ff 1.32 V -40 C
+     - 0.087
+     - 1.341
+     - 39.46, 6
+     - 1.05
+   * - ff 1.32 V 125 C
+     - 0.103
+     - 1.345
+     - 37.52, 7
+     - 1.37
+   * - Limit
+     - 0.25 at most
+     - 1.0 at least
+     - 30 at least
+     - 2 at most (stretch)
+
+The least margins are 59 ps on the fast edge (ss 125 C), 0.341 ns on the slow
+edge (ff -40 C), 6.4 dB on the isolation (ss 125 C) and 0.14 dB on the
+insertion loss (ss 125 C). These are the cell's figures. The specification
+judges rows 3 and 4 on the block, which does not place the cell yet.
+
+Extraction leaves the fast edge where the schematic bench put it (0.190 ns)
+and slows the edges at code 7 by 0.07 to 0.19 ns, because the inner nodes of
+the series ladder carry 40.7 fF of wiring. The isolation falls as the code
+rises, since the off series gate is held through more resistance and follows
+the carrier. Codes 6 and 7 lie within 0.02 dB of each other. At ff 125 C the
+poorest of codes 0 to 3 is code 0, where the carrier itself turns the series
+switch partly on in its negative half-cycles.
+
+Two checks compare the figures with other means at tt. The AC run at the
+same off point gives 38.32 dB at the worst code, 0.03 dB from the DFT (the
+check allows 1 dB). The ladder measures 5.63 kohm at code 7 and the gate net
+takes 104.1 fF of charge per volt, so 2.2 RC gives 1.288 ns, a factor of 1.11
+from the measured slow edge of 1.428 ns (the check allows 1.5).
+``benches/agree.py`` makes both checks, and the bench fails when either is
+exceeded. The same checks on a tt-only run of the bench with the check in
+place are given in the document "Gate drive characterisation".
+
+The ``small_shunt`` fault cuts the shunt to one minimum finger of 0.15 um.
+On its extracted cell the least isolation over the codes is 29.40, 29.42,
+29.56, 29.25 and 29.12 dB at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C
+(``LABEL=small_shunt PARTS=iso benches/gate/run.sh``, 2026-12-23). Row 4
+catches the fault at every corner, by 0.4 to 0.9 dB only. In the faulty
+cell the Via2 of the shunt gate's stack comes closer to the smaller switch's
+own Via2 than the rule allows (V2.b), because the floorplan places the stack
+from the switch's gate pin. LVS and extraction of that copy passed.
 
 Layout
 ------
@@ -223,12 +298,13 @@ found all 501 devices of the cell inside its ring.
 What was not measured
 ---------------------
 
-- The extracted cell was not characterised over the corners. Its edges,
-  the isolation at 4 GHz and the insertion loss are rows 3 and 4 and a
-  stretch row of the specification, and wait for the gate characterisation.
-- The ``small_shunt`` fault is not planted yet.
-- The block ``uwb_timing`` does not place the cell yet. There, the net
-  labelled ``gate`` is the AND gate's output, and it will need another name
-  when the switch gate joins the block.
+- The block ``uwb_timing`` does not place the cell yet, so rows 3 and 4 and
+  the insertion loss are not judged by ``signoff``. There, the net labelled
+  ``gate`` is the AND gate's output, and it will need another name when the
+  switch gate joins the block.
+- The ``small_shunt`` fault has no ``[[fault]]`` entry. Its row, the
+  isolation, needs the block's ``rf`` bench.
+- The extraction holds one set of wiring capacitance and no wire resistance,
+  so the ``cap`` corners of the specification were not applied.
 - No mismatch and no cross corners ran. The drive ahead of ``pulse_in`` was
-  an ideal pulse.
+  an ideal pulse. The hand estimate ran at tt only.

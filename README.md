@@ -135,7 +135,16 @@ p-tap ring. Its ports are `pulse_in`, `rsel[2:0]`, `rfin`, `rfout`, `vdd` and
 by its floorplan like a block and signed off as a cell of its own. The
 document "Gate drive" in `doc/` gives its design and figures, and the
 document "Gate drive sizing" (`benches/gate_sizing/`) the schematic-level
-bench that chose its sizes. The block `uwb_timing` does not place it yet.
+bench that chose its sizes. `benches/gate/run.sh NETLIST` measures the
+extracted cell from a sign-off run at the five corners: the edges at both
+switch gates at codes 0 and 7, the isolation at 4 GHz at every code and the
+insertion loss, with an AC run and a hand estimate as checks at tt (document
+"Gate drive characterisation"). Its post scripts are `benches/edges.py`
+(10-90 % edges, the fast and slow figures of row 3), `benches/carrier.py`
+(the 4 GHz amplitude by a coherent DFT over whole cycles, against the
+matched through level) and `benches/agree.py` (a figure against a second
+simulation or a hand estimate). The block `uwb_timing` does not place the
+cell yet.
 
 ## The block and its benches
 
