@@ -252,8 +252,9 @@ check allows 1 dB). The ladder measures 5.63 kohm at code 7 and the gate net
 takes 104.1 fF of charge per volt, so 2.2 RC gives 1.288 ns, a factor of 1.11
 from the measured slow edge of 1.428 ns (the check allows 1.5).
 ``benches/agree.py`` makes both checks, and the bench fails when either is
-exceeded. The same checks on a tt-only run of the bench with the check in
-place are given in the document "Gate drive characterisation".
+exceeded. They passed in a run of the bench at tt alone
+(``RUN_DIR=/tmp/runs/lead/gatett CORNERS=tt benches/gate/run.sh``,
+2026-12-23), whose figures equal those above.
 
 The ``small_shunt`` fault cuts the shunt to one minimum finger of 0.15 um.
 On its extracted cell the least isolation over the codes is 29.40, 29.42,

@@ -126,6 +126,13 @@ The DFT reads up to 0.17 dB more than the AC run, because the large carrier modu
 
 The 7 bodies of 0.5 x 1.3 um give 7 x (260 x 1.3 / 0.506 + 2 x 70) = 5.66 kohm from the kit's sheet resistance of 260 ohm per square at typ, its width offset of 6 nm and its end resistance of 35 ohm um over the width. The DC deck agrees within 0.6 %. At tt the measured edges at code 7 are 1.563 ns (rise) and 1.428 ns (fall), so the lumped estimate of 1.288 ns is 10 to 18 % fast. The ladder's inner nodes carry the junctions of the off bypass gates and their wiring, which a single RC leaves out.
 
+### Checks at tt
+
+`run.sh` ends with two checks at tt, made by `benches/agree.py`, and fails the run when either is exceeded: the isolation of the worst code by the DFT against the AC run of the same deck (1 dB at most), and the slow edge at `gate` against 2.2 R C from the hand decks (a factor of 1.5 at most). They were added after the run of the tables above, and ran first in `RUN_DIR=/tmp/runs/lead/gatett CORNERS=tt benches/gate/run.sh NETLIST` on the same netlist (2026-12-23), whose figures equal those above:
+
+- isolation: 38.348 dB by the DFT against 38.322 dB by AC, 0.027 dB apart;
+- slow edge: 1.428 ns measured against 1.288 ns estimated, a factor of 1.11.
+
 ### Step size
 
 The edges and the carrier amplitude do not move with a finer step. At tt, with a step of 1.25 ps in copies of the tt decks run alone by `ngspice -b deck.sp` (2026-12-23), the rise at code 0 went from 128.97 to 128.94 ps and the isolation at code 7 from 38.354 to 38.353 dB.
