@@ -29,17 +29,8 @@ dacparams() {
   awk -v s="$1" '$1 == s { $1 = ""; print; found = 1 } END { if (!found) exit 1 }' "$here/dac_sizes.txt"
 }
 
-# Print the corner libraries and conditions: tt, ssc, ssh, ffc, ffh
-corner() {
-  case $1 in
-    tt)  echo "tt typ 27 1.2" ;;
-    ssc) echo "ss wcs -40 1.08" ;;
-    ssh) echo "ss wcs 125 1.08" ;;
-    ffc) echo "ff bcs -40 1.32" ;;
-    ffh) echo "ff bcs 125 1.32" ;;
-    *) echo "run.sh: unknown corner $1" >&2; return 1 ;;
-  esac
-}
+# Read the corners of the specification
+source "$here/../corners.sh"
 
 # Run one delay case: size corner code
 delaycase() {

@@ -22,15 +22,8 @@ label=${LABEL:-$(basename "$(dirname "$netlist")")}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
 
-# Print the corner libraries and conditions: tt, ssc (ss, -40 C), ffh (ff, 125 C)
-corner() {
-  case $1 in
-    tt)  echo "tt typ 27 1.2" ;;
-    ssc) echo "ss wcs -40 1.08" ;;
-    ffh) echo "ff bcs 125 1.32" ;;
-    *) echo "run.sh: unknown corner $1 (tt, ssc or ffh)" >&2; return 1 ;;
-  esac
-}
+# Read the corners of the specification
+source "$here/../corners.sh"
 conditions=$(corner "$cor")
 read -r mos res temp vdd <<< "$conditions"
 

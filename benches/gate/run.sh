@@ -69,17 +69,8 @@ if [[ " $parts " == *" hand "* ]]; then
     -e 's/^\.ends uwb_gate$/.ends uwb_gate_probe/I' "$netlist" > "$probe"
 fi
 
-# Print the corner: process, resistor library, temperature, vdd
-corner() {
-  case $1 in
-    tt)      echo "tt typ 27 1.2" ;;
-    ss_cold) echo "ss wcs -40 1.08" ;;
-    ss_hot)  echo "ss wcs 125 1.08" ;;
-    ff_cold) echo "ff bcs -40 1.32" ;;
-    ff_hot)  echo "ff bcs 125 1.32" ;;
-    *) echo "run.sh: unknown corner $1" >&2; return 1 ;;
-  esac
-}
+# Read the corners of the specification
+source "$here/../corners.sh"
 for cor in $corners; do corner "$cor" > /dev/null; done
 
 # Print the analysis lines of a case: kind code vdd
@@ -201,16 +192,6 @@ figure() {
 }
 ns() { awk -v x="$1" 'BEGIN { if (x !~ /^[-+0-9.eE]+$/) print "failed"; else printf "%.3f", x * 1e9 }'; }
 fixed() { awk -v x="$1" -v d="${2:-2}" 'BEGIN { if (x !~ /^[-+0-9.eE]+$/) print "failed"; else printf "%." d "f", x }'; }
-label_of() {
-  case $1 in
-    tt) echo "tt, 1.20 V, 27 C, typ" ;;
-    ss_cold) echo "ss, 1.08 V, -40 C, wcs" ;;
-    ss_hot) echo "ss, 1.08 V, 125 C, wcs" ;;
-    ff_cold) echo "ff, 1.32 V, -40 C, bcs" ;;
-    ff_hot) echo "ff, 1.32 V, 125 C, bcs" ;;
-  esac
-}
-
 # Read the figures of each corner
 status=0
 through=$(awk -v a="$amplitude" 'BEGIN { print a / 2 }')
@@ -242,7 +223,7 @@ done
     echo "| --- | --- | --- | --- | --- | --- | --- |"
     for cor in $corners; do
       file=$run/$label/$cor/edges.txt
-      printf '| %s |' "$(label_of $cor)"
+      printf '| %s |' "$(corner_label $cor)"
       for key in fast_rise_ns fast_fall_ns slow_rise_ns slow_fall_ns fast_ns slow_ns; do
         printf ' %s |' "$(fixed "$(figure $key "$file")" 3)"
       done
@@ -254,7 +235,7 @@ done
     echo "| corner | rsel 0 rise | rsel 0 fall | rsel 7 rise | rsel 7 fall |"
     echo "| --- | --- | --- | --- | --- |"
     for cor in $corners; do
-      printf '| %s |' "$(label_of $cor)"
+      printf '| %s |' "$(corner_label $cor)"
       for code in 0 7; do
         for key in shunt_rise shunt_fall; do
           printf ' %s |' "$(ns "$(figure $key "$run/$label/$cor/edge_rsel$code/ngspice.log")")"
@@ -271,7 +252,7 @@ done
     echo "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"
     for cor in $corners; do
       file=$run/$label/$cor/isolation.txt
-      printf '| %s |' "$(label_of $cor)"
+      printf '| %s |' "$(corner_label $cor)"
       for code in 0 1 2 3 4 5 6 7; do printf ' %s |' "$(fixed "$(figure iso_rsel${code}_db "$file")")"; done
       worst=$(figure worst_file "$file") || true
       echo " $(fixed "$(figure worst_db "$file")") | $(basename "$worst" .txt | sed 's/^iso_rsel//') |"
@@ -296,7 +277,7 @@ done
     echo "| corner | DFT | AC |"
     echo "| --- | --- | --- |"
     for cor in $corners; do
-      echo "| $(label_of $cor) | $(fixed "$(figure il_db "$run/$label/$cor/insertion.txt")") | $(fixed "$(figure ac_db "$run/$label/$cor/il/ngspice.log")") |"
+      echo "| $(corner_label $cor) | $(fixed "$(figure il_db "$run/$label/$cor/insertion.txt")") | $(fixed "$(figure ac_db "$run/$label/$cor/il/ngspice.log")") |"
     done
     echo
   fi

@@ -12,17 +12,8 @@ export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 mkdir -p "$run/cases" "$run/res"
 run=$(cd "$run" && pwd)
 
-# Print the corner: process, resistor library, temperature, vdd
-corner() {
-  case $1 in
-    tt)      echo "tt typ 27 1.2" ;;
-    ss_cold) echo "ss wcs -40 1.08" ;;
-    ss_hot)  echo "ss wcs 125 1.08" ;;
-    ff_cold) echo "ff bcs -40 1.32" ;;
-    ff_hot)  echo "ff bcs 125 1.32" ;;
-    *) echo "run.sh: unknown corner $1" >&2; return 1 ;;
-  esac
-}
+# Read the corners of the specification
+source "$here/../corners.sh"
 
 # Print one inverter instance: name in out fingers [form]
 inverter() {
@@ -220,16 +211,6 @@ faster() { awk -v a="$(field "$1" 1)" -v b="$(field "$1" 2)" 'BEGIN {
   if (a == "nan" || b == "nan") print "failed"; else printf "%.3f", (a < b ? a : b) * 1e9 }'; }
 kohm() { awk -v i="$(field "$1" "$2")" 'BEGIN { if (i == "nan" || i <= 0) print "failed"; else printf "%.2f", 0.1 / i / 1000 }'; }
 edges() { echo "$(ns "$(field "$1" 1)") | $(ns "$(field "$1" 2)") | $(ns "$(field "$1" 3)") | $(ns "$(field "$1" 4)")"; }
-label() {
-  case $1 in
-    tt) echo "tt, 1.20 V, 27 C, typ" ;;
-    ss_cold) echo "ss, 1.08 V, -40 C, wcs" ;;
-    ss_hot) echo "ss, 1.08 V, 125 C, wcs" ;;
-    ff_cold) echo "ff, 1.32 V, -40 C, bcs" ;;
-    ff_hot) echo "ff, 1.32 V, 125 C, bcs" ;;
-  esac
-}
-
 # Write the tables
 {
   echo "### Step 1: slower edge at gate, rsel 0, ss, 1.08 V, 125 C (ps)"
@@ -269,14 +250,14 @@ label() {
   echo "| corner | rsel | gate rise (ns) | gate fall (ns) | shunt rise (ns) | shunt fall (ns) |"
   echo "| --- | --- | --- | --- | --- | --- |"
   for r in 0 7; do
-    for c in $corners; do echo "| $(label $c) | $r | $(edges s3_${c}_$r) |"; done
+    for c in $corners; do echo "| $(corner_label $c) | $r | $(edges s3_${c}_$r) |"; done
   done
   echo
   echo "### Step 3: ladder resistance at rsel 7"
   echo
   echo "| corner | series (kohm) | shunt (kohm) | shunt with $length um bodies (kohm) |"
   echo "| --- | --- | --- | --- |"
-  for c in $corners; do echo "| $(label $c) | $(kohm s3_${c}_7 13) | $(kohm s3_${c}_7 14) | $(kohm r6_$c 14) |"; done
+  for c in $corners; do echo "| $(corner_label $c) | $(kohm s3_${c}_7 13) | $(kohm s3_${c}_7 14) | $(kohm r6_$c 14) |"; done
   echo
   echo "### Step 3: switching times from pulse_in at vdd/2"
   echo
@@ -285,7 +266,7 @@ label() {
   for r in 0 7; do
     for c in $corners; do
       n=s3_${c}_$r
-      echo "| $(label $c) | $r | $(ns "$(field $n 5)") | $(ns "$(field $n 6)") | $(ns "$(field $n 7)") | $(ns "$(field $n 8)") |"
+      echo "| $(corner_label $c) | $r | $(ns "$(field $n 5)") | $(ns "$(field $n 6)") | $(ns "$(field $n 7)") | $(ns "$(field $n 8)") |"
     done
   done
   echo
@@ -313,7 +294,7 @@ label() {
   echo
   echo "| corner | gate rise (ns) | gate fall (ns) | shunt rise (ns) | shunt fall (ns) |"
   echo "| --- | --- | --- | --- | --- |"
-  for c in $corners; do echo "| $(label $c) | $(edges r6_$c) |"; done
+  for c in $corners; do echo "| $(corner_label $c) | $(edges r6_$c) |"; done
   echo
   echo "### Wiring capacitance at gate and gate_shunt"
   echo

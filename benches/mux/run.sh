@@ -39,17 +39,8 @@ blockparams() {
   awk -v s="$1" '$1 == s { $1 = ".param"; print; found = 1 } END { if (!found) exit 1 }' "$here/sizes.txt"
 }
 
-# Print the corner libraries and conditions: tt, ssc, ssh, ffc, ffh
-corner() {
-  case $1 in
-    tt)  echo "tt typ 27 1.2" ;;
-    ssc) echo "ss wcs -40 1.08" ;;
-    ssh) echo "ss wcs 125 1.08" ;;
-    ffc) echo "ff bcs -40 1.32" ;;
-    ffh) echo "ff bcs 125 1.32" ;;
-    *) echo "run.sh: unknown corner $1" >&2; return 1 ;;
-  esac
-}
+# Read the corners of the specification
+source "$here/../corners.sh"
 
 # Run one bench: bench size corner steps, then any name=value parameters
 # Each parameter adds a folder level, so group=3 runs in .../CORNER/group3.
