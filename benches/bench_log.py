@@ -30,3 +30,10 @@ def read_text(arguments, script):
         raise Failure(f"no file {path}")
     except OSError as error:
         raise Failure(f"cannot read {path}: {error}")
+
+
+def print_figures(values):
+    """Print each figure as name = value, a float with every digit that reading back needs."""
+    # Every digit is kept, so that no figure rounds onto a limit
+    for name, value in values:
+        print(f"{name} = {value!r}" if isinstance(value, float) else f"{name} = {value}")

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from bench_log import NUMBER, Failure
+from bench_log import NUMBER, Failure, print_figures
 from wrdata import read_table
 
 USAGE = "usage: carrier.py --frequency HZ --window T0 T1 --through VOLTS [--node NAME] FILE..."
@@ -150,9 +150,7 @@ def main(arguments):
         print(f"carrier: FAIL {error}", file=sys.stderr, flush=True)
         return 1
 
-    # Print every digit, so no figure rounds onto a limit
-    for name, value in values:
-        print(f"{name} = {value!r}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
     return 0
 
 

@@ -2,7 +2,7 @@
 
 import sys
 
-from bench_log import Failure
+from bench_log import Failure, print_figures
 from wrdata import read_table
 
 USAGE = "usage: edges.py [--node NAME] FAST_FILE SLOW_FILE"
@@ -104,9 +104,7 @@ def main(arguments):
         print(f"edges: FAIL {error}", file=sys.stderr, flush=True)
         return 1
 
-    # Print every digit, so no figure rounds onto a limit
-    for name, value in values:
-        print(f"{name} = {value!r}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
     return 0
 
 

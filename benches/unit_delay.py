@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from bench_log import NUMBER, Failure, read_text
+from bench_log import NUMBER, Failure, read_text, print_figures
 
 UNITS = 7
 
@@ -108,9 +108,7 @@ def main(arguments):
     except Failure as error:
         print(f"unit_delay: FAIL {error}", file=sys.stderr, flush=True)
         return 1
-    # Print every digit that reading back needs, so no figure rounds onto a limit
-    for name, value in values.items():
-        print(f"{name} = {value!r}")
+    print_figures(values.items())
     return 0
 
 

@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from bench_log import NUMBER, Failure, read_text
+from bench_log import NUMBER, Failure, read_text, print_figures
 
 CODES = range(8)
 KS = range(1, 8)
@@ -80,9 +80,7 @@ def main(arguments):
     except Failure as error:
         print(f"width: FAIL {error}", file=sys.stderr, flush=True)
         return 1
-    # Print every digit that reading back needs, so no figure rounds onto a limit
-    for name, value in values:
-        print(f"{name} = {value!r}")
+    print_figures(values)
     return 0
 
 
