@@ -18,10 +18,12 @@ BLOCK_GDS = $(BLOCKS:%=build/gds/%.gds)
 BLOCK_NETLISTS = $(BLOCKS:%=build/blocks/%.spice)
 BENCHES = $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/*.sch))
 NETLIST = $(PYTHON) scripts/xschem_netlist.py
+MERGED_CELLS = uwb_timing uwb_gate
+MERGED = $(MERGED_CELLS:%=build/merged/%.spice)
 
-.PHONY: all layout views-built views block block-netlist benches test check-pending check-rings check-footprint check-one-cell clean
+.PHONY: all layout views-built views block block-netlist benches merged test check-pending check-rings check-footprint check-one-cell clean
 
-all: layout views-built block block-netlist benches
+all: layout views-built block block-netlist benches merged
 
 layout: $(GDS)
 
@@ -61,6 +63,17 @@ benches: $(BENCHES)
 
 build/benches/%.spice: benches/%.sch blocks/uwb_timing/uwb_timing.sym xschemrc scripts/xschem_netlist.py
 	$(NETLIST) $< $@
+
+# Merge the parallel fingers of signoff's own extraction, which the benches simulate
+# The -D options clear the configuration's merged netlists, so that signoff
+# extract writes Magic's extraction rather than handing those back.
+merged: $(MERGED)
+
+$(MERGED) &: $(BLOCK_GDS) $(GDS) $(BLOCK_NETLISTS) $(VIEWS) signoff/uwb_timing.toml scripts/merge_fingers.py
+	signoff extract signoff/uwb_timing.toml -D timing_merged= -D gate_merged= $(MERGED_CELLS)
+	for cell in $(MERGED_CELLS); do \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # Copy the built views for committing
 views: views-built
