@@ -85,7 +85,7 @@ test: all
 	$(MAKE) --no-print-directory check-pending check-rings check-footprint check-one-cell
 	signoff run signoff/uwb_timing.toml
 
-check-pending:
+check-pending: block
 	$(PYTHON) scripts/check_pending.py
 
 check-rings: layout block

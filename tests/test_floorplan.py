@@ -24,6 +24,9 @@ dict for {group spec} [dict get $plan groups] {
         puts "tie $group $tie"
     }
 }
+foreach spacer [tupra::floorplan::spacers $plan] {
+    puts "spacer $spacer"
+}
 """
 
 
@@ -140,6 +143,16 @@ def follow_pin():
     assert "label vbn m3 22640 8000" in lines, output
 
 
+def spacers(case, expected):
+    def check():
+        built()
+        code, output = plan(case)
+        assert code == 0, output.strip()
+        found = [line for line in output.splitlines() if line.startswith("spacer ")]
+        assert found == expected, found
+    return check
+
+
 def magic_stops():
     built()
     environment = dict(os.environ, TUPRA_BLOCK=f"{CASES}/off_grid/floorplan.tcl")
@@ -188,4 +201,9 @@ suite.case("stack at a point the path lacks", stops("stack_index", "straps.lift.
 suite.case("free cell placed from another cell's pin", follow_pin)
 suite.case("free cell placed from a cell that does not exist", stops("follow_unknown", "groups.line.cells.u1.at", "no instance nobody in the groups"))
 suite.case("Magic build stops on a bad floorplan", magic_stops)
+suite.case("abutted row: no spacer", spacers("good_line", []))
+suite.case("two abutted rows: no spacer", spacers("two_rows", []))
+suite.case("row gaps are spacers, each row apart", spacers("row_gap", ["spacer line buffer u1 800", "spacer line u2 inv 1000"]))
+suite.case("free cells 1 um apart: a spacer", spacers("free_cells", ["spacer line buffer u1 1000"]))
+suite.case("free cells abutted: no spacer", spacers("free_abutted", []))
 suite.finish()

@@ -644,16 +644,55 @@ proc tupra::floorplan::draw {plan root} {
     return $extent
 }
 
-# Layout, GDS and footprint of one floorplan, inside Magic
+# Spacers of a plan: neighbouring cells of a group that stand side by side
+# without abutting, whether a row's gap or a free placement keeps them apart
+proc tupra::floorplan::spacers {plan} {
+    set found {}
+    dict for {group spec} [dict get $plan groups] {
+        set cells [lsort -command {apply {{a b} {
+            expr {[dict get $a x0] - [dict get $b x0]}
+        }}} [dict get $spec instances]]
+        foreach cell $cells {
+            set east ""
+            foreach other $cells {
+                if {[dict get $other x0] < [dict get $cell x1]} continue
+                if {[dict get $other y0] >= [dict get $cell y1] || [dict get $cell y0] >= [dict get $other y1]} continue
+                if {$east eq "" || [dict get $other x0] < [dict get $east x0]} {
+                    set east $other
+                }
+            }
+            if {$east ne "" && [dict get $east x0] > [dict get $cell x1]} {
+                lappend found [list $group [dict get $cell instance] [dict get $east instance] \
+                    [expr {[dict get $east x0] - [dict get $cell x1]}]]
+            }
+        }
+    }
+    return $found
+}
+
+# Spacer report in um
+proc tupra::floorplan::spacer_report {plan path} {
+    set found [spacers $plan]
+    set text "# [dict get $plan name] spacers, written by tupra::floorplan::build\n"
+    foreach spacer $found {
+        lassign $spacer group west east width
+        append text [format "spacer %s %s %s %.3f\n" $group $west $east [expr {$width / 1000.0}]]
+    }
+    append text "count [llength $found]\n"
+    tupra::views::write_file $path $text
+}
+
+# Layout, GDS, footprint and spacer report of one floorplan, inside Magic
 proc tupra::floorplan::build {path root} {
     set plan [plan $path $root]
     set name [dict get $plan name]
-    foreach folder {mag gds footprint} {
+    foreach folder {mag gds footprint floorplan} {
         file mkdir [file join $root $folder]
     }
     drc off
     random seed 1
     set boundary [draw $plan $root]
+    spacer_report $plan [file join $root floorplan $name.spacers]
     gds write [file join $root gds $name.gds]
     save [file join $root mag $name]
     tupra::build::footprint $plan $boundary [file join $root footprint $name.tcl]
