@@ -43,12 +43,19 @@ make test   # the project's own tests and checks, then signoff run signoff/uwb_t
 `build/views/NAME.spice`, `.sym` and `.sch` for every `cells/NAME.tcl`.
 `make` also places each block from `blocks/NAME/floorplan.tcl` into
 `build/mag/NAME.mag`, `build/gds/NAME.gds` and `build/footprint/NAME.tcl`
-(`make block`). Every GDS gets EXTBlock over its `rppd` bodies from
+(`make block`), and lists in `build/floorplan/NAME.spacers` every pair of
+neighbouring cells that stand apart instead of abutting. Every GDS gets EXTBlock over its `rppd` bodies from
 `scripts/extblock.py` after Magic has written it.
 The block schematic `blocks/NAME/NAME.sch`, written in xschem and not generated, becomes
 `build/blocks/NAME.spice`, and each testbench `benches/NAME.sch` a plain
 ngspice deck `build/benches/NAME.spice`; open them in xschem with
 `xschem --rcfile xschemrc FILE`.
+`make merged` runs `signoff extract` on `uwb_timing` and `uwb_gate` and
+merges the parallel fingers of each extraction into one kit device with
+`m=N` (`scripts/merge_fingers.py`, into `build/merged/NAME.spice`). The
+benches of sign-off simulate these merged netlists, which the configuration
+gives as `extracted`. The document "Sign-off" in `doc/` describes the merge,
+its agreement with Magic's own netlist and the time of every bench and fault.
 `make views` copies the views into `views/`, where they are committed, and
 sign-off checks that the committed copies equal a fresh build. GDS and Magic
 cells are never committed.
@@ -179,7 +186,7 @@ the design and its figures.
 | `make check-rings` | Every gate and resistor body of a ringed cell or a block lies inside a closed contacted tap ring (`rules/guard_ring.py`) |
 | `make check-footprint` | Each footprint report equals the GDS bounding box |
 | `make check-one-cell` | Each file in `views/` and `build/mag` holds exactly one cell |
-| `make check-pending` | `signoff/pending` lists no part that exists, and every part of the first release not built yet |
+| `make check-pending` | `signoff/pending` lists no part that exists, and every part of the first release not built yet; a fault counts as built once its `[[fault]]` entry is in the configuration, and the floorplans once no spacer report lists a spacer |
 | `tests/run` | The tests of these checks, of the dict checker and of the views |
 
 ## Repository
