@@ -290,6 +290,18 @@ windowings of the bench differed from it by up to 2 ns at code 0. At code 7,
 where the bias nets sit at the rails, the width bench and the single edge
 agree within 7 ps. Decoupling on vbn and vbp is the planned cure.
 
+Netlists and mismatch
+---------------------
+
+Sign-off simulates the block and the gate-drive cell on signoff's own
+extraction with the parallel fingers of every device merged into one kit
+device with ``m=N`` (document "Sign-off"). The kit's mismatch model scales
+its threshold and mobility draws with the multiplier, but draws the width and
+length offsets once per instance, so on a merged device those offsets are
+not averaged over the fingers. A Monte Carlo figure on the merged netlist
+therefore overstates the spread due to width and length, by up to the
+square root of ``m`` for that part, and is slightly pessimistic.
+
 What was not measured
 ---------------------
 
