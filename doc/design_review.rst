@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows the findings R1 to R13 of the design review of the first
-release, and the cases of the second review of the plan. Each row gives the
+release, the cases of the second review of the plan, and the findings of the
+review after three more landings as they are taken up. Each row gives the
 failing case in short, its severity, what the project did about it, and the
 test or run that covers it. "Not built yet" means the part the finding
 concerns does not exist in this repository, and its row stays on
@@ -177,3 +178,35 @@ Second review of the plan
      - The pair bench of ``benches/cases`` (all 64 select pairs over both
        ``din`` edges at code 7) on the extracted block; document
        "uwb_timing datasheet", section "Special cases".
+
+Review of the plan after three more landings
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - The CI budget does not fit 60 minutes on two cores once the gate-drive
+       cell, the carrier benches, the Monte Carlo bench and three more faults
+       are in.
+     - high
+     - The block and ``uwb_gate`` are signed off on signoff's own extraction
+       with parallel fingers merged into one kit device with ``m``, each net
+       keeping the junction area and perimeter of its fingers
+       (``scripts/merge_fingers.py``, given to signoff as ``extracted``):
+       1242 instances become 516 and 501 become 81. The delay bench agrees
+       with Magic's netlist to 0.001 ps at tt and ss -40 C. The width bench
+       does not agree at the DAC codes (up to 302 ps at tt), because its
+       1500-step transients are not converged there; at 12000 steps a code
+       the two netlists agree (document "Sign-off", section "Agreement with
+       Magic's netlist"). The time of every bench and fault stands in the
+       sign-off page beside the plan's allocation.
+     - ``tests/test_merge_fingers.py``; the agreement run of commit 739f339;
+       the time table and CI time of the sign-off page. The width bench's
+       disagreement stays open until its steps are reworked (R16, R19).

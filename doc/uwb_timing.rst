@@ -83,9 +83,12 @@ The width is measured at vdd/2 on ``pulse`` by the ``width`` bench
 (``benches/width.sch``) on the extracted block, for every code and k = 1 to 7
 with sel1 = 0. A transient per code sends one rising ``din`` edge for each k,
 with sel2 stepped while ``din`` is low. The table gives the widths at tt,
-1.2 V, 27 C from ``signoff run signoff/uwb_timing.toml --only drc,lvs,pex,spec`` at
-commit cefebef on 2026-12-23
-(``build/signoff/uwb_timing/spec/width/tt/run.log``).
+1.2 V, 27 C on the merged netlist from the long form of the agreement run
+(12000 steps a code, ``LONG_STEPS=12000 benches/agreement/run.sh`` at commit
+739f339 on 2026-12-23, document "Sign-off"). The bench in sign-off takes 1500
+steps a code and reads up to 332 ps away from this table at code 0, 22 ps at
+code 5 and 24 ps at code 7, so a width near a limit of row 2 must be read
+with that error in mind until the bench's steps are reworked.
 
 .. list-table::
    :header-rows: 1
@@ -99,69 +102,69 @@ commit cefebef on 2026-12-23
      - k = 6 (ns)
      - k = 7 (ns)
    * - 0
-     - 1.873
-     - 3.985
-     - 5.623
-     - 8.201
-     - 9.373
-     - 11.481
-     - 12.423
+     - 1.919
+     - 4.212
+     - 5.683
+     - 8.254
+     - 9.602
+     - 11.440
+     - 12.524
    * - 1
-     - 1.292
-     - 2.739
-     - 3.750
-     - 5.535
-     - 6.189
-     - 7.595
-     - 8.220
+     - 1.314
+     - 2.796
+     - 3.708
+     - 5.434
+     - 6.235
+     - 7.508
+     - 8.187
    * - 2
-     - 0.880
-     - 1.763
-     - 2.164
-     - 3.238
-     - 3.597
-     - 4.422
-     - 4.809
+     - 0.843
+     - 1.697
+     - 2.187
+     - 3.201
+     - 3.599
+     - 4.413
+     - 4.757
    * - 3
-     - 0.767
-     - 1.537
-     - 1.894
-     - 2.755
-     - 3.023
-     - 3.788
-     - 4.050
+     - 0.742
+     - 1.461
+     - 1.868
+     - 2.721
+     - 3.044
+     - 3.747
+     - 4.024
    * - 4
-     - 0.659
-     - 1.214
-     - 1.528
-     - 2.188
-     - 2.444
-     - 3.006
-     - 3.226
+     - 0.626
+     - 1.189
+     - 1.498
+     - 2.166
+     - 2.409
+     - 2.980
+     - 3.184
    * - 5
-     - 0.505
-     - 0.882
-     - 1.083
-     - 1.538
-     - 1.719
-     - 2.109
-     - 2.250
+     - 0.489
+     - 0.865
+     - 1.073
+     - 1.519
+     - 1.694
+     - 2.084
+     - 2.226
    * - 6
-     - 0.406
-     - 0.661
-     - 0.801
-     - 1.122
-     - 1.241
-     - 1.517
-     - 1.616
+     - 0.394
+     - 0.653
+     - 0.792
+     - 1.105
+     - 1.224
+     - 1.495
+     - 1.597
    * - 7
-     - 0.322
-     - 0.502
-     - 0.583
-     - 0.810
-     - 0.879
-     - 1.062
-     - 1.127
+     - 0.314
+     - 0.492
+     - 0.573
+     - 0.797
+     - 0.861
+     - 1.043
+     - 1.103
 
 At code 7 the width steps by one unit plus the difference of the mux paths
 of the two taps. The odd taps reach the first mux level through a faster
@@ -172,10 +175,16 @@ corner.
 Specification
 -------------
 
-The binding rows 1 and 2 on the extracted block at the five corners of the
-specification, from the same run (``build/signoff/uwb_timing/spec/values.csv``
-and the output of ``benches/width.py`` in each width run folder). A setting is
-written (code, k).
+The binding rows 1 and 2 on the merged extraction of the block at the five
+corners of the specification, from ``.ci/run`` on a clean clone of commit
+34d9bd1 pinned to two cores, 2026-12-23
+(``build/signoff/uwb_timing/spec/values.csv`` and the output of
+``benches/width.py`` in each width run folder). A setting is written (code,
+k). The delay figures agree with Magic's own netlist to 0.001 ps. The width
+figures at the DAC codes carry the step error described under "Pulse
+width": at tt the 2 ns pick reads 2.102 ns at (5, 6) here, 1.894 ns at
+(3, 3) on Magic's netlist with the same bench, and 1.919 ns at (0, 1) in
+the long form.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +202,7 @@ written (code, k).
      - 64.7 at (7, 6)
      - 0.502 at (7, 2)
      - 1.062 at (7, 6)
-     - 1.894 at (3, 3)
+     - 2.102 at (5, 6)
    * - ss, 1.08 V, -40 C
      - 144.6
      - 2.994
@@ -207,21 +216,21 @@ written (code, k).
      - 82.1 at (7, 6)
      - 0.529 at (7, 1)
      - 1.038 at (6, 2)
-     - 2.010 at (3, 2)
+     - 2.036 at (3, 2)
    * - ff, 1.32 V, -40 C
      - 57.4
      - 1.287
-     - 49.7 at (7, 6)
-     - 0.527 at (7, 4)
-     - 1.038 at (3, 2)
-     - 1.986 at (3, 4)
+     - 44.2 at (7, 6)
+     - 0.520 at (3, 1)
+     - 1.033 at (3, 2)
+     - 1.987 at (3, 4)
    * - ff, 1.32 V, 125 C
      - 62.7
      - 1.200
-     - 46.4 at (7, 6)
-     - 0.518 at (3, 1)
-     - 0.975 at (3, 2)
-     - 2.031 at (3, 5)
+     - 49.3 at (7, 6)
+     - 0.495 at (3, 1)
+     - 1.016 at (4, 3)
+     - 1.993 at (3, 5)
 
 Rows 3 to 6 (the switch gate's edges, the isolation, the side lobe and the
 supply current) need the gate ladder, the RF switch and their benches, which

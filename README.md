@@ -173,7 +173,11 @@ reads the tap crossings from the written waveform, and compares them with
 the measured ones. The `width` bench (`benches/width.sch`) measures row 2
 on the extracted block: every trim code and k = 1 to 7 with sel1 = 0, one
 transient per code, and `benches/width.py` picks the least step and the
-widths nearest 0.5, 1 and 2 ns. `benches/cases/run.sh` runs the special
+widths nearest 0.5, 1 and 2 ns. `benches/agreement/run.sh` runs the `delay` and `width` benches on the
+merged netlist and on Magic's own and compares every figure
+(`benches/same_figures.py`), and `scripts/time_table.py` gives the time
+points and seconds of every bench run and fault of a sign-off run.
+`benches/cases/run.sh` runs the special
 cases (select pairs over both `din` edges, back-to-back ones) on any netlist
 of the block, and `benches/cases/cases.py` checks them.
 The documents "Delay line" and "Delay cell" in `doc/` give
