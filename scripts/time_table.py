@@ -25,18 +25,24 @@ def span(folder, log):
     return seconds
 
 
+def subfolders(path, order=None):
+    """Return (name, path) of each folder in a folder, sorted by name or by order."""
+    if not os.path.isdir(path):
+        raise Failure(f"no folder {path}")
+    names = [name for name in os.listdir(path) if os.path.isdir(os.path.join(path, name))]
+    names.sort(key=order or (lambda name: name))
+    return [(name, os.path.join(path, name)) for name in names]
+
+
+def corner_order(name):
+    return (CORNERS.index(name) if name in CORNERS else len(CORNERS), name)
+
+
 def bench_runs(spec):
     """Return (bench, corner, time points, seconds) for each run folder under spec/."""
-    if not os.path.isdir(spec):
-        raise Failure(f"no folder {spec}")
     runs = []
-    for bench in sorted(os.listdir(spec)):
-        bench_folder = os.path.join(spec, bench)
-        if not os.path.isdir(bench_folder):
-            continue
-        corners = sorted(os.listdir(bench_folder), key=lambda name: (CORNERS.index(name) if name in CORNERS else 99, name))
-        for corner in corners:
-            folder = os.path.join(bench_folder, corner)
+    for bench, bench_folder in subfolders(spec):
+        for corner, folder in subfolders(bench_folder, corner_order):
             try:
                 with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
                     text = handle.read()
@@ -53,14 +59,10 @@ def bench_runs(spec):
 
 def fault_runs(faults):
     """Return (fault, what it ran, time points, build seconds, run seconds) for each fault folder."""
-    if not os.path.isdir(faults):
-        raise Failure(f"no folder {faults}")
     found = []
-    for name in sorted(os.listdir(faults)):
-        folder = os.path.join(faults, name)
-        if not os.path.isdir(folder):
-            continue
-        build = span(folder, "build.log") if os.path.exists(os.path.join(folder, "build.log.cmd")) else 0.0
+    for name, folder in subfolders(faults):
+        # A fault entry without a build step has no build log, and is shown so
+        build = span(folder, "build.log") if os.path.exists(os.path.join(folder, "build.log.cmd")) else None
         if os.path.isdir(os.path.join(folder, "run", "spec")):
             runs = bench_runs(os.path.join(folder, "run", "spec"))
             what = ", ".join(sorted({bench for bench, _, _, _ in runs})) + f" at {len(runs)} corners"
@@ -90,8 +92,10 @@ def main(arguments):
             print(f"bench {bench} {corner} points {points} seconds {seconds:.1f}")
         print(f"bench {bench} total points {sum(run[2] for run in runs)} seconds {sum(run[3] for run in runs):.1f}")
     print(f"benches total seconds {sum(run[3] for run in benches):.1f}")
-    for name, what, points, build, seconds in sorted(faults, key=lambda fault: -(fault[3] + fault[4])):
-        print(f"fault {name} runs {what} points {points} build {build:.1f} seconds {seconds:.1f} total {build + seconds:.1f}")
+    for name, what, points, build, seconds in sorted(faults, key=lambda fault: -((fault[3] or 0.0) + fault[4])):
+        built = "none" if build is None else f"{build:.1f}"
+        print(f"fault {name} runs {what} points {points} build {built} seconds {seconds:.1f} "
+              f"total {(build or 0.0) + seconds:.1f}")
     return 0
 
 

@@ -26,7 +26,7 @@ def deck(points):
     return "".join(f"Doing analysis\nNo. of Data Rows : {count}\nmeasured = 1\n" for count in points)
 
 
-def signoff_dir(parent, spec=True, faults=True, width_log=None, command=True, ring_seconds=0.5):
+def signoff_dir(parent, spec=True, faults=True, width_log=None, command=True, ring_seconds=0.5, ring_build=True):
     root = os.path.join(parent, "uwb_timing")
     if spec:
         log(os.path.join(root, "spec", "delay", "tt"), "run.log", deck([2020, 2022]), 27.0)
@@ -39,7 +39,9 @@ def signoff_dir(parent, spec=True, faults=True, width_log=None, command=True, ri
         log(fault, "run.log", "SIGNOFF FAIL\n", 130.0)
         log(os.path.join(fault, "run", "spec", "delay", "tt"), "run.log", deck([2000, 2000]), 25.0)
         ring = os.path.join(root, "faults", "no_delay_line_ring")
-        log(ring, "build.log", "made\n", 1.0)
+        if ring_build:
+            log(ring, "build.log", "made\n", 1.0)
+        os.makedirs(ring, exist_ok=True)
         if command:
             log(ring, "command.log", "guard_ring: FAIL\n", ring_seconds)
     return root
@@ -86,6 +88,13 @@ def longer_command_first():
     assert lines[0].startswith("fault no_delay_line_ring") and lines[0].endswith("total 201.0"), lines
 
 
+def fault_without_build():
+    code, stdout, stderr = run(ring_build=False)
+    assert code == 0, stderr
+    line = [line for line in stdout.splitlines() if line.startswith("fault no_delay_line_ring")]
+    assert line == ["fault no_delay_line_ring runs own command points 0 build none seconds 0.5 total 0.5"], line
+
+
 def log_older_than_its_start():
     with tempfile.TemporaryDirectory() as parent:
         root = signoff_dir(parent)
@@ -112,6 +121,7 @@ suite.case("corners in the specification's order", corners_in_order)
 suite.case("faults listed longest first", faults_longest_first)
 suite.case("longer fault first, other order", longer_command_first)
 suite.case("log older than its command", log_older_than_its_start)
+suite.case("fault without a build step shows none", fault_without_build)
 suite.case("no spec folder", refused("no folder", spec=False))
 suite.case("no faults folder", refused("no folder", faults=False))
 suite.case("deck log without time points", refused("gives no 'No. of Data Rows'", width_log="ngspice-45 done\n"))
