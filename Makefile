@@ -21,9 +21,9 @@ NETLIST = $(PYTHON) scripts/xschem_netlist.py
 MERGED_CELLS = uwb_timing uwb_gate
 MERGED = $(MERGED_CELLS:%=build/merged/%.spice)
 
-.PHONY: all layout views-built views block block-netlist benches merged test check-pending check-rings check-footprint check-one-cell clean
+.PHONY: all layout views-built views block block-netlist benches merged instances test check-pending check-rings check-footprint check-one-cell clean
 
-all: layout views-built block block-netlist benches merged
+all: layout views-built block block-netlist benches merged instances
 
 layout: $(GDS)
 
@@ -74,6 +74,12 @@ $(MERGED) &: $(BLOCK_GDS) $(GDS) $(BLOCK_NETLISTS) $(VIEWS) signoff/uwb_timing.t
 	for cell in $(MERGED_CELLS); do \
 		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# Count the device instances of every cell and block beside its area
+instances: $(MERGED) $(GDS)
+	signoff extract signoff/uwb_timing.toml -D timing_merged= -D gate_merged= $(CELLS)
+	$(PYTHON) scripts/instances.py --out build/instances.txt --footprint build/footprint --extracted build/extracted \
+		$(MERGED:%=--merged %) $(CELLS) $(MERGED_CELLS)
 
 # Copy the built views for committing
 views: views-built

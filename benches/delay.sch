@@ -40,10 +40,10 @@ C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 
 * Crossings at vdd/2, named by din edge
 * The buffer inverts and the units do not, so a rising din makes tap0 and tap7 fall.
-* The step is capped at a 2000th of each window, and the integrator refines it on the
-* edges. After each din edge the fast window holds 7 units
-* of 0.7 ns and the slow window 7 units of 4 ns, which the mux loads on the taps
-* need at ss, -40 C.
+* The step is 5 ps at code 7 and 32 ps at code 0, and the integrator refines it on the
+* edges. Tap7 lags din by eight units, so after each din edge the fast window holds eight
+* units of 0.6 ns and the slow window eight units of 7 ns. The slowest mismatch sample at
+* ss, -40 C had a slow unit of 4.33 ns in a draw of 20, and the window leaves room for it.
 .control
 set num_threads=1
 
@@ -57,14 +57,14 @@ meas tran fast_tap7_fall when v(xdut.tap7)=$&half rise=1 td=5n
 
 * Run the slow end, code 0
 alterparam code=0
-alterparam window=64n
+alterparam window=112n
 reset
-tran 32p 64n 0 32p
+tran 32p 112n 0 32p
 let half = v(vdd)[0] / 2
 meas tran slow_tap0_rise when v(xdut.tap0)=$&half fall=1
 meas tran slow_tap7_rise when v(xdut.tap7)=$&half fall=1
-meas tran slow_tap0_fall when v(xdut.tap0)=$&half rise=1 td=32n
-meas tran slow_tap7_fall when v(xdut.tap7)=$&half rise=1 td=32n
+meas tran slow_tap0_fall when v(xdut.tap0)=$&half rise=1 td=56n
+meas tran slow_tap7_fall when v(xdut.tap7)=$&half rise=1 td=56n
 quit
 .endc
 "}

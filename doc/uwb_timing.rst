@@ -76,6 +76,66 @@ at the west edge, ``din`` on the buffer's input pin, and ``pulse`` on the
 output pin of its buffer in the gate row. The floorplan is
 ``blocks/uwb_timing/floorplan.tcl``. A LEF view is not written yet.
 
+Each cell is counted by its device instances in Magic's extraction, every
+drawn finger, dummy and ``rppd`` body counting once, since the simulator's
+time grows with them. The table is ``build/instances.txt`` of ``make
+instances`` at the commit that made the plain inverters. The block's 1044
+instances (1242 before the select and code complements and the two output
+buffers became plain inverters) merge into 496 devices in the netlist that
+the benches simulate (document "Sign-off").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um\ :sup:`2`)
+     - Instances
+     - Used in the block
+   * - ``uwb_delay_cell``
+     - 81.8
+     - 48
+     - 8 (the line)
+   * - ``uwb_inverter``
+     - 43.1
+     - 24
+     - 6 (line buffer, restore pairs, gate select and its matching load, gate restore)
+   * - ``uwb_inverter_plain``
+     - 17.1
+     - 6
+     - 11 (three trim and six select complements, the two output buffers)
+   * - ``uwb_inverter_small``
+     - 22.9
+     - 10
+     - 13
+   * - ``uwb_bias_ref``
+     - 1512.0
+     - 103
+     - 1
+   * - ``uwb_bias_vbn``
+     - 24.1
+     - 7
+     - 1
+   * - ``uwb_bias_vbp``
+     - 34.7
+     - 10
+     - 1
+   * - ``uwb_mux_leaf_min``
+     - 20.5
+     - 8
+     - 13
+   * - ``uwb_mux_leaf``
+     - 19.5
+     - 8
+     - 6
+   * - ``uwb_mux_leaf_gate``
+     - 25.3
+     - 12
+     - 4
+   * - ``uwb_timing``
+     - 7378.7
+     - 1044, merged 496
+     - the block
+
 Pulse width
 -----------
 

@@ -41,10 +41,10 @@ groups {
         at {0.57 25.8}
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
-            inv0 {cell uwb_inverter at {0 0.33}}
-            mirror_vbn {cell uwb_bias_vbn at {7.61 0.33}}
-            inv1 {cell uwb_inverter at {11.87 0.33}}
-            inv2 {cell uwb_inverter at {20.48 0.33}}
+            inv0 {cell uwb_inverter_plain at {0 0.33}}
+            mirror_vbn {cell uwb_bias_vbn at {3.02 0.33}}
+            inv1 {cell uwb_inverter_plain at {7.28 0.33}}
+            inv2 {cell uwb_inverter_plain at {11.28 0.33}}
             mirror_vbp {cell uwb_bias_vbp at {29.09 0}}
         }
     }
@@ -68,12 +68,12 @@ groups {
             t1_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t1_l2_0 {cell uwb_mux_leaf at {{t1_l1_0.vdd e} 0}}
             t1_l3 {cell uwb_mux_leaf at {{t1_l2_0.vdd e} 0}}
-            t1_inv0 {cell uwb_inverter at {{t1_l3.vdd e} 0}}
+            t1_inv0 {cell uwb_inverter_plain at {{t1_l3.vdd e} 0}}
             t1_l1_1 {cell uwb_mux_leaf_min at {{u2.out e -0.3} 0}}
-            t1_inv1 {cell uwb_inverter at {{t1_l1_1.vdd e} 0}}
+            t1_inv1 {cell uwb_inverter_plain at {{t1_l1_1.vdd e} 0}}
             t1_l1_2 {cell uwb_mux_leaf_min at {{u4.out e -0.3} 0}}
             t1_l2_1 {cell uwb_mux_leaf at {{t1_l1_2.vdd e} 0}}
-            t1_inv2 {cell uwb_inverter at {{t1_l2_1.vdd e} 0}}
+            t1_inv2 {cell uwb_inverter_plain at {{t1_l2_1.vdd e} 0}}
             t1_l1_3 {cell uwb_mux_leaf_min at {{u6.out e -0.3} 0}}
         }
     }
@@ -89,12 +89,12 @@ groups {
             t2_l1_0 {cell uwb_mux_leaf_min at {{u0.out e -0.3} 0}}
             t2_l2_0 {cell uwb_mux_leaf at {{t2_l1_0.vdd e} 0}}
             t2_l3 {cell uwb_mux_leaf at {{t2_l2_0.vdd e} 0}}
-            t2_inv0 {cell uwb_inverter at {{t2_l3.vdd e} 0}}
+            t2_inv0 {cell uwb_inverter_plain at {{t2_l3.vdd e} 0}}
             t2_l1_1 {cell uwb_mux_leaf_min at {{u2.out e -0.3} 0}}
-            t2_inv1 {cell uwb_inverter at {{t2_l1_1.vdd e} 0}}
+            t2_inv1 {cell uwb_inverter_plain at {{t2_l1_1.vdd e} 0}}
             t2_l1_2 {cell uwb_mux_leaf_min at {{u4.out e -0.3} 0}}
             t2_l2_1 {cell uwb_mux_leaf at {{t2_l1_2.vdd e} 0}}
-            t2_inv2 {cell uwb_inverter at {{t2_l2_1.vdd e} 0}}
+            t2_inv2 {cell uwb_inverter_plain at {{t2_l2_1.vdd e} 0}}
             t2_l1_3 {cell uwb_mux_leaf_min at {{u6.out e -0.3} 0}}
         }
     }
@@ -103,7 +103,7 @@ groups {
         ring {type ptap width 0.3 sides {n e s w}}
         cells {
             and_dummy {cell uwb_inverter at {0 0}}
-            and_r1 {cell uwb_inverter_small at {{t2_inv0.vdd e 0.62} 0}}
+            and_r1 {cell uwb_inverter_small at {{t2_inv0.vdd e 5.21} 0}}
             and_r2 {cell uwb_inverter_small at {{and_r1.vdd w -28.61} 0}}
             and_r2b {cell uwb_inverter at {{and_r2.vdd e} 0}}
             and_l1 {cell uwb_inverter_small at {{and_r2b.vdd e} 0}}
@@ -119,9 +119,9 @@ groups {
             and_o2 {cell uwb_inverter at {{and_o1.vdd e} 0}}
             and_hold {cell uwb_mux_leaf_gate at {{and_o2.vdd e} 0}}
             buf_p1 {cell uwb_inverter_small at {{and_hold.vdd e} 0}}
-            buf_p2 {cell uwb_inverter at {{buf_p1.vdd e} 0}}
+            buf_p2 {cell uwb_inverter_plain at {{buf_p1.vdd e} 0}}
             buf_d1 {cell uwb_inverter_small at {{buf_p2.vdd e 0.8} 0}}
-            buf_d2 {cell uwb_inverter at {{buf_d1.vdd e} 0}}
+            buf_d2 {cell uwb_inverter_plain at {{buf_d1.vdd e} 0}}
         }
     }
 }
@@ -408,7 +408,7 @@ straps {
 
     # Gate row supply: vdd down the gap after the first mux inverter, which the
     # gate row follows; rails joined across the gaps
-    vdd_gate {layer m2 width 0.2 path {{t2_inv0.vdd e 0.37} {y and_l4.vdd}} vias {0 1}}
+    vdd_gate {layer m2 width 0.2 path {{t2_inv0.vdd e 4.96} {y and_l4.vdd}} vias {0 1}}
     vdd_gate_r2 {layer m1 width 0.34 path {{and_dummy.vdd e} {and_r2.vdd w}}}
     vdd_gate_r1 {layer m1 width 0.34 path {{and_l4.vdd e} {and_r1.vdd w}}}
     vdd_gate_sb {layer m1 width 0.34 path {{and_s.vdd e} {and_sb.vdd w}}}

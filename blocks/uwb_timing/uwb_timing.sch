@@ -97,17 +97,17 @@ C {lab_pin.sym} 720 310 0 0 {name=l_vbn_b1b sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 720 330 0 0 {name=l_vbn_b2b sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 800 230 0 0 {name=l_vbn_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 370 0 0 {name=l_vbn_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1160 290 0 0 {name=xtrim0}
+C {uwb_inverter_plain.sym} 1160 290 0 0 {name=xtrim0}
 C {lab_pin.sym} 1080 280 0 0 {name=l_trim0_in sig_type=std_logic lab=trim[0]}
 C {lab_pin.sym} 1240 280 0 1 {name=l_trim0_out sig_type=std_logic lab=b0b}
 C {lab_pin.sym} 1160 240 0 0 {name=l_trim0_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 340 0 0 {name=l_trim0_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1400 290 0 0 {name=xtrim1}
+C {uwb_inverter_plain.sym} 1400 290 0 0 {name=xtrim1}
 C {lab_pin.sym} 1320 280 0 0 {name=l_trim1_in sig_type=std_logic lab=trim[1]}
 C {lab_pin.sym} 1480 280 0 1 {name=l_trim1_out sig_type=std_logic lab=b1b}
 C {lab_pin.sym} 1400 240 0 0 {name=l_trim1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1400 340 0 0 {name=l_trim1_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1640 290 0 0 {name=xtrim2}
+C {uwb_inverter_plain.sym} 1640 290 0 0 {name=xtrim2}
 C {lab_pin.sym} 1560 280 0 0 {name=l_trim2_in sig_type=std_logic lab=trim[2]}
 C {lab_pin.sym} 1720 280 0 1 {name=l_trim2_out sig_type=std_logic lab=b2b}
 C {lab_pin.sym} 1640 240 0 0 {name=l_trim2_vdd sig_type=std_logic lab=vdd}
@@ -169,17 +169,17 @@ C {lab_pin.sym} 1360 670 0 0 {name=l_t1_l3_sb sig_type=std_logic lab=t1_sel2b}
 C {lab_pin.sym} 1520 610 0 1 {name=l_t1_l3_y sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1440 570 0 0 {name=l_t1_l3_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 710 0 0 {name=l_t1_l3_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1680 640 0 0 {name=xt1_inv0}
+C {uwb_inverter_plain.sym} 1680 640 0 0 {name=xt1_inv0}
 C {lab_pin.sym} 1600 630 0 0 {name=l_t1_inv0_in sig_type=std_logic lab=sel1[0]}
 C {lab_pin.sym} 1760 630 0 1 {name=l_t1_inv0_out sig_type=std_logic lab=t1_sel0b}
 C {lab_pin.sym} 1680 590 0 0 {name=l_t1_inv0_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 690 0 0 {name=l_t1_inv0_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1920 640 0 0 {name=xt1_inv1}
+C {uwb_inverter_plain.sym} 1920 640 0 0 {name=xt1_inv1}
 C {lab_pin.sym} 1840 630 0 0 {name=l_t1_inv1_in sig_type=std_logic lab=sel1[1]}
 C {lab_pin.sym} 2000 630 0 1 {name=l_t1_inv1_out sig_type=std_logic lab=t1_sel1b}
 C {lab_pin.sym} 1920 590 0 0 {name=l_t1_inv1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 690 0 0 {name=l_t1_inv1_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 2160 640 0 0 {name=xt1_inv2}
+C {uwb_inverter_plain.sym} 2160 640 0 0 {name=xt1_inv2}
 C {lab_pin.sym} 2080 630 0 0 {name=l_t1_inv2_in sig_type=std_logic lab=sel1[2]}
 C {lab_pin.sym} 2240 630 0 1 {name=l_t1_inv2_out sig_type=std_logic lab=t1_sel2b}
 C {lab_pin.sym} 2160 590 0 0 {name=l_t1_inv2_vdd sig_type=std_logic lab=vdd}
@@ -241,17 +241,17 @@ C {lab_pin.sym} 1360 990 0 0 {name=l_t2_l3_sb sig_type=std_logic lab=t2_sel2b}
 C {lab_pin.sym} 1520 930 0 1 {name=l_t2_l3_y sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1440 890 0 0 {name=l_t2_l3_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1440 1030 0 0 {name=l_t2_l3_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1680 960 0 0 {name=xt2_inv0}
+C {uwb_inverter_plain.sym} 1680 960 0 0 {name=xt2_inv0}
 C {lab_pin.sym} 1600 950 0 0 {name=l_t2_inv0_in sig_type=std_logic lab=sel2[0]}
 C {lab_pin.sym} 1760 950 0 1 {name=l_t2_inv0_out sig_type=std_logic lab=t2_sel0b}
 C {lab_pin.sym} 1680 910 0 0 {name=l_t2_inv0_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 1010 0 0 {name=l_t2_inv0_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 1920 960 0 0 {name=xt2_inv1}
+C {uwb_inverter_plain.sym} 1920 960 0 0 {name=xt2_inv1}
 C {lab_pin.sym} 1840 950 0 0 {name=l_t2_inv1_in sig_type=std_logic lab=sel2[1]}
 C {lab_pin.sym} 2000 950 0 1 {name=l_t2_inv1_out sig_type=std_logic lab=t2_sel1b}
 C {lab_pin.sym} 1920 910 0 0 {name=l_t2_inv1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 1010 0 0 {name=l_t2_inv1_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 2160 960 0 0 {name=xt2_inv2}
+C {uwb_inverter_plain.sym} 2160 960 0 0 {name=xt2_inv2}
 C {lab_pin.sym} 2080 950 0 0 {name=l_t2_inv2_in sig_type=std_logic lab=sel2[2]}
 C {lab_pin.sym} 2240 950 0 1 {name=l_t2_inv2_out sig_type=std_logic lab=t2_sel2b}
 C {lab_pin.sym} 2160 910 0 0 {name=l_t2_inv2_vdd sig_type=std_logic lab=vdd}
@@ -423,7 +423,7 @@ C {lab_pin.sym} -80 2130 0 0 {name=l_buf_p1_in sig_type=std_logic lab=gate}
 C {lab_pin.sym} 80 2130 0 1 {name=l_buf_p1_out sig_type=std_logic lab=pulse_b}
 C {lab_pin.sym} 0 2090 0 0 {name=l_buf_p1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2190 0 0 {name=l_buf_p1_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 240 2140 0 0 {name=xbuf_p2}
+C {uwb_inverter_plain.sym} 240 2140 0 0 {name=xbuf_p2}
 C {lab_pin.sym} 160 2130 0 0 {name=l_buf_p2_in sig_type=std_logic lab=pulse_b}
 C {lab_pin.sym} 320 2130 0 1 {name=l_buf_p2_out sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 240 2090 0 0 {name=l_buf_p2_vdd sig_type=std_logic lab=vdd}
@@ -433,7 +433,7 @@ C {lab_pin.sym} 400 2130 0 0 {name=l_buf_d1_in sig_type=std_logic lab=gate}
 C {lab_pin.sym} 560 2130 0 1 {name=l_buf_d1_out sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 480 2090 0 0 {name=l_buf_d1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 2190 0 0 {name=l_buf_d1_vss sig_type=std_logic lab=vss}
-C {uwb_inverter.sym} 720 2140 0 0 {name=xbuf_d2}
+C {uwb_inverter_plain.sym} 720 2140 0 0 {name=xbuf_d2}
 C {lab_pin.sym} 640 2130 0 0 {name=l_buf_d2_in sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 800 2130 0 1 {name=l_buf_d2_out sig_type=std_logic lab=gate_drive}
 C {lab_pin.sym} 720 2090 0 0 {name=l_buf_d2_vdd sig_type=std_logic lab=vdd}

@@ -1,0 +1,4 @@
+* other, extracted by Magic, written by hand
+.subckt other in out vdd vss
+X0 out in vss vss sg13_lv_nmos ad=0.1425p pd=1.13u as=0.255p ps=2.18u w=0.75u l=0.13u pre_layout=0
+.ends other

@@ -56,6 +56,10 @@ merges the parallel fingers of each extraction into one kit device with
 benches of sign-off simulate these merged netlists, which the configuration
 gives as `extracted`. The document "Sign-off" in `doc/` describes the merge,
 its agreement with Magic's own netlist and the time of every bench and fault.
+`make instances` extracts every cell with `signoff extract` and writes
+`build/instances.txt` (`scripts/instances.py`): the area of every cell and
+block beside its device instances in Magic's extraction, and for the two
+blocks in the merged netlist.
 `make views` copies the views into `views/`, where they are committed, and
 sign-off checks that the committed copies equal a fresh build. GDS and Magic
 cells are never committed.
@@ -171,9 +175,13 @@ block at trim codes 7 and 0, and `benches/unit_delay.py` picks its figures.
 `benches/delay/look.sh CORNER` reruns the bench's deck from a sign-off run,
 reads the tap crossings from the written waveform, and compares them with
 the measured ones. The `width` bench (`benches/width.sch`) measures row 2
-on the extracted block: every trim code and k = 1 to 7 with sel1 = 0, one
-transient per code, and `benches/width.py` picks the least step and the
-widths nearest 0.5, 1 and 2 ns. `benches/agreement/run.sh` runs the `delay` and `width` benches on the
+on the extracted block: every trim code and k = 1 to 7 with sel1 = 0, each
+setting a single `din` edge from rest over a window sized from the unit that
+a probe measures at the same corner, and `benches/width.py` picks the least
+step and the widths nearest 0.5, 1 and 2 ns. `benches/step_check/run.sh`
+runs both benches as in sign-off and again at a quarter of their steps, and
+the width bench also over longer windows, and compares every figure within
+1 ps. `benches/agreement/run.sh` runs the `delay` and `width` benches on the
 merged netlist and on Magic's own and compares every figure
 (`benches/same_figures.py`), and `scripts/time_table.py` gives the time
 points and seconds of every bench run and fault of a sign-off run.
