@@ -101,11 +101,10 @@ Agreement with Magic's netlist
 the two ``-D`` options, on Magic's own, and compares every figure with
 ``benches/same_figures.py``: the tap crossings of the delay deck, the width of
 every setting of the width deck, and every figure that the post scripts print,
-each within 0.1 ps, and every pick (code and k) exactly. With ``LONG_STEPS``
-set it also reruns each width transient with that many steps, one code a
-deck, on both netlists. The table gives the run of commit 739f339
-(``RUN_DIR=/tmp/runs/lead/agree/run JOBS=6 LONG_STEPS=12000
-benches/agreement/run.sh``, 2026-12-23).
+each within 0.1 ps, and every pick (code and k) exactly. The table gives the
+run of the benches of commit dcac870 (``RUN_DIR=/tmp/runs/lead/agree15 JOBS=2
+benches/agreement/run.sh``, 2026-12-23), in which the width bench runs every
+setting from rest (section "Short benches and their long forms").
 
 .. list-table::
    :header-rows: 1
@@ -120,42 +119,130 @@ benches/agreement/run.sh``, 2026-12-23).
      - agree
    * - ``delay``, ss -40 C
      - 14
-     - 0.001 ps
+     - 0.010 ps
      - agree
-   * - ``width``, tt, 1500 steps a code
+   * - ``width``, tt
      - 68
-     - 302.2 ps (code 0, k = 6)
-     - 52 figures apart; ``best_2ns_ns`` reads 2.102 ns at (5, 6) merged
-       and 1.894 ns at (3, 3) on Magic's netlist
-   * - ``width``, ss -40 C, 1500 steps a code
+     - 7.21 ps (code 1, k = 2)
+     - 36 widths at codes 0 to 6 apart; every printed figure within 0.1 ps
+       and every pick equal; code 7 within 0.03 ps
+   * - ``width``, ss -40 C
      - 68
-     - 183.3 ps (code 0, k = 7)
-     - 38 figures apart; every pick equal
-   * - ``width``, tt, 12000 steps a code
-     - 68
-     - 0.67 ps (code 0, k = 7)
-     - 67 figures within 0.1 ps; the code-0, k = 7 width, 12.52 ns long, 0.67 ps apart; every pick equal
-   * - ``width``, ss -40 C, 12000 steps a code
-     - 68
-     - 0.001 ps
-     - agree
+     - 13.36 ps (code 0, k = 4)
+     - 45 widths at codes 0 to 6 apart; every printed figure within 0.1 ps
+       and every pick equal; code 7 within 0.005 ps
 
-The delay bench agrees to the printed digits at both corners, and the width
-bench agrees at code 7, where the bias nets sit at the rails, to within 0.83
-ps. At the DAC codes the width bench does not agree, and this is a finding
-against the width bench rather than the merge. Each code's transient takes
-1500 steps, which is a 220 ps step at code 0. The two netlists differ only in the
-rounding of sums over fingers, and at such a step that is enough to change
-the simulator's step choices, so the crossings move by up to 302 ps. Each run is
-repeatable to every digit (two runs of each netlist at tt gave the same
-values). At 12000 steps a code the two netlists agree as the table shows, so
-the merge is exact and the short width bench is not converged at the DAC
-codes. The same long form also shows how far the short bench is from it:
-against it the short bench's widths are off by up to 332 ps at code 0 and 24 ps at code 7 at tt, and by up to 168 ps at code 1 and 8.8 ps at code 7 at ss -40 C, where its 0.5 ns pick reads 0.5430 ns against 0.5405 ns in the long form. Both widths of the tt 2 ns pick lie inside 1.8 to 2.2 ns, so
-row 2 holds on either netlist, but a figure of the width bench at a DAC code
-carries an error of this size until its steps are reworked (issue "Plain
-static inverters, and short benches that measure what they claim", findings
-R16 and R19 of the design review).
+The delay bench agrees at both corners, and so do the width bench's code-7
+widths, which decide the 0.5 ns row at four corners, and every figure that it
+prints. At the DAC codes the widths are not inside the 0.1 ps limit: at tt
+the largest differences by code, from 0 to 6, are 6.4, 7.2, 2.5, 4.7, 1.5,
+0.3 and 0.1 ps, and at ss -40 C 13.4, 9.4, 10.8, 8.4, 2.3, 0.9 and 0.2 ps.
+This is a finding against the width bench rather than the merge: the two
+netlists differ only in the rounding of sums over fingers, which is enough
+to change the simulator's step choices at a step of a twentieth of a slow
+unit, and the same bench at a quarter of that step moves the DAC-code widths
+by as much (next section). In the run of commit 739f339, with 12000 steps a
+code, the two netlists agreed within 0.1 ps at ss -40 C and within 0.67 ps
+at tt. The limit of 0.1 ps stands; the width bench's figures at DAC codes
+carry an error of this size (up to 13 ps at ss -40 C) until its step there
+is reworked.
+
+Short benches and their long forms
+----------------------------------
+
+The ``delay`` bench holds a step of 5 ps over the code-7 transient and 32 ps
+over the 112 ns code-0 transient. The ``width`` bench runs every setting
+(code, k) with sel1 = 0 as a single ``din`` edge from rest, so no pulse
+depends on the one before it through the undecoupled bias nets (finding
+R19). For each code a coarse probe at k = 7 measures that corner's tap falls
+and the path from tap7 to the end of the pulse, and each k then runs until
+its own tap has fallen and one path and one unit more have passed, at a step
+of a twentieth of the unit, capped at 5 ps, which is every code-7 setting.
+The deck sets ``reltol`` to 1e-4: at the default, DAC-code widths moved by up
+to 75 ps between 20 and 80 steps a unit, and the tt 2 ns pick changed from
+(0, 1) to (5, 6) (``RUN_DIR=/tmp/runs/lead/step benches/step_check/run.sh``
+on a working copy without the option, 2026-12-23, not committed).
+
+``benches/step_check/run.sh`` checks both benches once, outside CI. It runs
+each through ``signoff sim`` at every corner, then, from the decks that
+signoff wrote, a long form at a quarter of every step (the delay bench at
+1.25 ps and 8 ps, the width bench at 80 steps a unit capped at 1.25 ps), and
+for the width bench a wide form that also lengthens each window by five units
+and 2 ns. It compares every tap crossing, every width and every printed
+figure with ``benches/same_figures.py`` within 1 ps, and every pick exactly.
+Since every setting of the width bench is a single edge from rest, its long
+form is also the check against single edges from rest at the settings that
+decide row 2. The table gives the run of the benches of commit dcac870
+(``RUN_DIR=/tmp/runs/lead/step15 JOBS=5 benches/step_check/run.sh``,
+2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``delay``, printed figures (ps)
+     - ``delay``, tap crossings (ps)
+     - ``width``, printed figures (ps)
+     - ``width``, code-7 widths (ps)
+     - ``width``, DAC-code widths (ps)
+   * - tt, 1.2 V, 27 C
+     - 0.59
+     - 2.62 (code 0, tap7 fall)
+     - 0.96 (2 ns pick)
+     - 0.41
+     - 5.50 (code 1, k = 7)
+   * - ss, 1.08 V, -40 C
+     - 0.23
+     - 2.07 (code 0, tap7 rise)
+     - 0.61 (2 ns pick)
+     - 0.25
+     - 11.17 (code 0, k = 7)
+   * - ss, 1.08 V, 125 C
+     - 0.54
+     - 2.79 (code 0, tap7 fall)
+     - 3.38 (2 ns pick, code 3, k = 2)
+     - 0.32
+     - 10.33 (code 1, k = 6)
+   * - ff, 1.32 V, -40 C
+     - 0.49
+     - 2.67 (code 0, tap7 rise)
+     - 1.63 (2 ns pick, code 3, k = 4)
+     - 0.28
+     - 4.54 (code 0, k = 1)
+   * - ff, 1.32 V, 125 C
+     - 0.58
+     - 3.66 (code 0, tap7 rise)
+     - 1.37 (2 ns pick, code 4, k = 6)
+     - 0.35
+     - 4.35 (code 1, k = 6)
+
+Each entry is the largest difference between the short form and the long
+form. Every pick (code and k) is the same in both forms at every corner, and
+the wide form of the width bench gives every width of the long form to the
+printed digits (0.000 ps) at every corner, so the windows are long enough.
+
+What meets the 1 ps limit: every figure of the delay bench that row 1
+reads, every code-7 width, and so the 0.5 ns pick at the four corners where
+it lies at code 7, and the least step, which lies at code 7 at every corner.
+At ss -40 C the 0.5 ns pick (code 7, k = 1) reads 0.5411 ns in the bench and
+0.5411 ns in the long form (0.06 ps apart), 8.9 ps under 0.55 ns.
+
+What misses it, a finding that stays open (R16 and R19 of the design review):
+
+- the delay bench's code-0 tap crossings, 2.1 to 3.7 ps apart at the 32 ps
+  step. Row 1 reads them as a difference over seven units, so
+  ``unit_slow_ns`` stays within 0.6 ps;
+- the width bench's widths at the DAC codes, up to 5.5 ps at tt and 11.2 ps
+  at ss -40 C, and with them the 2 ns pick at three corners, 1.4 to 3.4 ps
+  apart, and the 0.5 ns pick at ff 125 C (code 3, k = 1), 0.22 ps apart.
+  The 2 ns picks are 130 ps or more inside their limits and the 0.5 ns pick at
+  ff 125 C 44 ps, so row 2 holds in either form. A step of a twentieth of a
+  unit is 150 ps at code 0 at ss -40 C. The long form took 523 to 567 s a
+  corner against 231 to 251 s for the bench in the same run, and the width
+  bench is already over its CI share (section "Time of each bench and
+  fault"), so a finer step at the DAC codes waits for a cheaper cure:
+  decoupling on ``vbn`` and ``vbp``, which would also remove the history
+  that made the bench run from rest.
 
 Time of each bench and fault
 ----------------------------
