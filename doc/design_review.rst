@@ -127,10 +127,10 @@ concerns does not exist in this repository, and its row stays on
    * - R10
      - Benches do not fit the CI limit with the carrier on everywhere.
      - high
-     - Carrier-off benches with step limits by count: the ``delay`` bench caps
-       the step at a 2000th of each window, and the ``width`` bench runs one
-       transient of 1500 steps for each code. The carrier-on benches are not
-       built yet.
+     - Carrier-off benches with step limits by count: the ``delay`` bench
+       holds a step of 5 ps at code 7 and 32 ps at code 0, and the ``width``
+       bench a twentieth of the unit, at most 5 ps, for each setting (R16).
+       The carrier-on benches are not built yet.
      - The CI time of each landing, in the closing notes.
    * - R11
      - The slowest code was budgeted at the wrong corner.
@@ -207,6 +207,60 @@ Review of the plan after three more landings
        the two netlists agree (document "Sign-off", section "Agreement with
        Magic's netlist"). The time of every bench and fault stands in the
        sign-off page beside the plan's allocation.
-     - ``tests/test_merge_fingers.py``; the agreement run of commit 739f339;
-       the time table and CI time of the sign-off page. The width bench's
-       disagreement stays open until its steps are reworked (R16, R19).
+     - ``tests/test_merge_fingers.py``; the agreement runs of commits 739f339
+       and dcac870; the time table and CI time of the sign-off page. With
+       the reworked width bench (R16) the two netlists agree within 0.1 ps on
+       every printed figure and every code-7 width, and DAC-code widths
+       stay up to 7.2 ps apart at tt and 13.4 ps at ss -40 C, which is open
+       with R16.
+   * - R16
+     - The width bench's step error is as large as the 0.5 ns row's margin:
+       at ss -40 C the pick (code 7, k = 1) read 0.543 ns in the bench and
+       0.5405 ns from a single edge from rest at a 1.25 ps step, and nothing
+       in CI bounded the difference.
+     - high
+     - Every setting runs as its own transient from rest. A coarse probe at
+       k = 7 measures each code's tap falls and path at the deck's own
+       corner, and each k runs until its tap has fallen and one path and one
+       unit more have passed, at a twentieth of the unit and at most 5 ps, so
+       every code-7 width takes 5 ps or less; ``reltol`` is 1e-4. The pick
+       now reads 0.5411 ns in the bench and in its long form at 1.25 ps, 8.9
+       ps under the limit (0.6 ps less margin than the review's single edge,
+       from the plain inverters' layout). Open: at the DAC codes the bench's
+       widths are up to 11.2 ps (ss -40 C) from the long form, and three 2 ns
+       picks 1.4 to 3.4 ps, more than the 1 ps asked; every pick is the same
+       in both forms and at least 130 ps inside its limits. The delay
+       bench's code-0 tap crossings are 2.1 to 3.7 ps from its long form, its
+       printed figures within 0.6 ps.
+     - ``benches/step_check/run.sh``, run of commit dcac870 at the five
+       corners (document "Sign-off", section "Short benches and their long
+       forms"); CI runs the bench, and nothing in CI bounds its step error.
+   * - R19
+     - Shorter windows move the widths at DAC codes, because ``vbn`` and
+       ``vbp`` carry history from one edge to the next, and a quarter-step
+       check of a multi-edge transient cannot see it.
+     - medium
+     - The width bench no longer has a history: each setting is a single
+       edge from rest with the code and selects held from the start. The
+       former bench's long form read code 0, k = 2 and 3 at tt 0.40 and 0.52
+       ns longer than single edges from rest. A wide form of the bench, with
+       every window five units and 2 ns longer, gives every width of the long
+       form to the printed digits at all five corners. The bias nets are
+       still not decoupled, so a pulse that follows another at a DAC code is
+       longer than the datasheet's isolated pulse (document "uwb_timing
+       datasheet", section "Pattern dependence").
+     - The wide and long forms of ``benches/step_check/run.sh``, run of
+       commit dcac870.
+   * - R20
+     - The delay bench cannot measure every mismatch sample: in 20 samples
+       at ss -40 C (seed 90210) three gave no tap7 fall inside the 64 ns
+       code-0 window.
+     - medium
+     - The code-0 window is 112 ns, so it ends 55.8 ns after the ``din``
+       edge whose tap crossings give the slow unit. A new draw of 20 samples
+       at ss -40 C with seed 4471 measured every sample: slow unit 2.12 to
+       4.55 ns, latest tap7 fall 36.3 ns after its edge; fast unit 141.56 to
+       147.25 ps.
+     - That draw, on the merged netlist of commit dcac870 (document
+       "uwb_timing datasheet", section "Netlists and mismatch"); a draw with
+       a new seed at each review.

@@ -252,7 +252,7 @@ run, and then the faults, one thread each and two at a time. The table gives
 the time points (the data rows of each transient, summed over the deck) and
 the seconds of each run, from ``scripts/time_table.py
 build/signoff/uwb_timing`` after ``.ci/run`` on a clean clone of commit
-34d9bd1 pinned to two cores (``taskset -c 0,1``) with an empty HOME,
+a34788b pinned to two cores (``taskset -c 0,1``) with an empty HOME,
 2026-12-23. Each run had a core to itself, so its seconds are one-thread
 seconds.
 
@@ -265,47 +265,53 @@ seconds.
      - Seconds
    * - ``delay``
      - tt
-     - 4042
-     - 33.3
+     - 5542
+     - 41.1
    * - ``delay``
      - ss -40 C
-     - 4042
-     - 29.6
+     - 5542
+     - 42.3
    * - ``delay``
      - ss 125 C
-     - 4042
-     - 30.7
+     - 5542
+     - 46.8
    * - ``delay``
      - ff -40 C
-     - 4043
-     - 27.3
+     - 5543
+     - 34.6
    * - ``delay``
      - ff 125 C
-     - 4043
-     - 28.4
+     - 5543
+     - 39.6
    * - ``width``
      - tt
-     - 13665
-     - 145.5
+     - 16805
+     - 274.3
    * - ``width``
      - ss -40 C
-     - 13615
-     - 150.4
+     - 18247
+     - 315.3
    * - ``width``
      - ss 125 C
-     - 13611
-     - 143.0
+     - 18565
+     - 297.3
    * - ``width``
      - ff -40 C
-     - 13744
-     - 133.2
+     - 16817
+     - 264.2
    * - ``width``
      - ff 125 C
-     - 13708
-     - 133.4
+     - 16953
+     - 270.5
 
-The delay bench costs 7.4 ms a time point and the width bench 10.3 ms, whose
-DAC codes take more Newton iterations a point.
+The delay bench costs 7.4 ms a time point, as before; its code-0 window
+grew from 64 to 112 ns so that the slowest mismatch sample fits (R20). The
+width bench costs 16.3 ms a point: each of its 56 settings and 8 probes a
+corner starts from its own operating point, which takes about 0.7 s with the
+kit's models (about 45 s a corner), and ``reltol`` of 1e-4 takes more Newton
+iterations a point. Against the run of commit 34d9bd1 (13600 to 13750 points
+and 133 to 150 s a corner) it takes 23 to 36 % more points and about twice
+the seconds.
 
 The faults are listed in the configuration longest first.
 
@@ -321,15 +327,15 @@ The faults are listed in the configuration longest first.
    * - ``wide_starving_pfet``
      - ``spec:unit_delay_slow``
      - ``delay`` at the five corners, merged netlist of the faulted copy
-     - 20214
-     - 5.1
-     - 134.9
+     - 27714
+     - 9.9
+     - 208.8
    * - ``no_delay_line_ring``
      - ``make check-rings``
      - the ring rule on the faulted block
      - none
-     - 0.7
-     - 0.5
+     - 0.8
+     - 0.8
 
 Against the plan's allocation, in one-thread seconds on the merged netlist:
 
@@ -337,46 +343,65 @@ Against the plan's allocation, in one-thread seconds on the merged netlist:
    :header-rows: 1
 
    * - Step
-     - Allocation for the first release
+     - Plan's allocation
+     - Allocation, rebalanced
      - This run
    * - ``delay``, five corners
      - 200
-     - 149.3
+     - 210
+     - 204.4
    * - ``width``, five corners
      - 900
-     - 705.4
+     - 1450
+     - 1421.6
    * - ``edge``, five corners
+     - 150
      - 150
      - not built
    * - ``rf``, five corners
      - 400
+     - 400
      - not built
    * - ``burst``, five corners
+     - 300
      - 300
      - not built
    * - ``power``, five corners
      - 250
+     - 250
      - not built
    * - ``mc``, 40 samples at tt
+     - 350
      - 350
      - not built
    * - Spec stage on two cores
      - about 1,300 s
-     - 504.5 s
+     - about 1,560 s
+     - 950 s
    * - Faults on two cores: the two shorted gate resistor faults (unmerged),
        ``small_shunt``, ``wide_starving_pfet``, ``no_delay_line_ring``
      - about 1,200 s
-     - 140.5 s, with the two faults that are built
+     - about 1,200 s
+     - 220 s, with the two faults that are built
    * - Build, own tests, DRC, LVS and both extractions
      - 4 min
-     - 36 s (DRC, LVS and extraction 13 to 14 s each)
+     - 4 min
+     - 43 s (DRC, LVS and extraction 11 to 14 s each)
    * - Whole run on two cores
      - about 46 min
-     - 681 s
+     - about 50 min
+     - 1213 s
 
-Both built benches stay inside their shares, so the allocation is not
-rebalanced. The width bench's share must also carry the finer steps that its
-rework needs.
+The width bench is over the plan's share by 58 %, and the allocation is
+rebalanced rather than the bench cut: its settings run from rest because the
+bias nets carry history (R19), its code-7 step is 5 ps for row 2's 0.5 ns
+width (R16), and the tighter ``reltol`` keeps its picks from moving with the
+step; a coarser width bench would measure less than it claims. The extra
+560 one-thread seconds (with 10 for the delay bench's longer code-0 window)
+come out of the slack under 60 minutes, which shrinks from about 14 to about
+10 minutes; no other bench's share is cut, since none of them is built yet.
+Decoupling on ``vbn`` and ``vbp`` would let the width bench time several
+settings in one transient again and give the slack back.
 
-The whole of ``.ci/run`` took 681 s on two cores, against 1751 s for the
-same rows on Magic's netlist at the review.
+The whole of ``.ci/run`` took 1213 s on two cores, against 681 s at commit
+34d9bd1 and 1751 s for the same rows on Magic's netlist at the review.

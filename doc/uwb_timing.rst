@@ -79,7 +79,7 @@ output pin of its buffer in the gate row. The floorplan is
 Each cell is counted by its device instances in Magic's extraction, every
 drawn finger, dummy and ``rppd`` body counting once, since the simulator's
 time grows with them. The table is ``build/instances.txt`` of ``make
-instances`` at the commit that made the plain inverters. The block's 1044
+instances`` at commit dcac870, which made the plain inverters. The block's 1044
 instances (1242 before the select and code complements and the two output
 buffers became plain inverters) merge into 496 devices in the netlist that
 the benches simulate (document "Sign-off").
@@ -141,14 +141,15 @@ Pulse width
 
 The width is measured at vdd/2 on ``pulse`` by the ``width`` bench
 (``benches/width.sch``) on the extracted block, for every code and k = 1 to 7
-with sel1 = 0. A transient per code sends one rising ``din`` edge for each k,
-with sel2 stepped while ``din`` is low. The table gives the widths at tt,
-1.2 V, 27 C on the merged netlist from the long form of the agreement run
-(12000 steps a code, ``LONG_STEPS=12000 benches/agreement/run.sh`` at commit
-739f339 on 2026-12-23, document "Sign-off"). The bench in sign-off takes 1500
-steps a code and reads up to 332 ps away from this table at code 0, 22 ps at
-code 5 and 24 ps at code 7, so a width near a limit of row 2 must be read
-with that error in mind until the bench's steps are reworked.
+with sel1 = 0. Each setting is a single rising ``din`` edge from rest, with
+the code and the selects held from the start, so no pulse depends on an
+earlier one (section "Pattern dependence"). The table gives the widths at tt,
+1.2 V, 27 C on the merged netlist from the long form of the step check, at 80
+steps a unit and at most 1.25 ps (``RUN_DIR=/tmp/runs/lead/step15 JOBS=5
+benches/step_check/run.sh`` on the benches of commit dcac870, 2026-12-23,
+document "Sign-off", section "Short benches and their long forms"). The bench
+in sign-off reads within 0.41 ps of it at code 7 and within 5.5 ps at the
+other codes in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -162,69 +163,69 @@ with that error in mind until the bench's steps are reworked.
      - k = 6 (ns)
      - k = 7 (ns)
    * - 0
-     - 1.919
-     - 4.212
-     - 5.683
-     - 8.254
-     - 9.602
-     - 11.440
-     - 12.524
+     - 1.916
+     - 3.817
+     - 5.160
+     - 7.736
+     - 9.116
+     - 11.028
+     - 12.168
    * - 1
      - 1.314
-     - 2.796
-     - 3.708
-     - 5.434
-     - 6.235
-     - 7.508
-     - 8.187
+     - 2.611
+     - 3.466
+     - 5.174
+     - 5.990
+     - 7.294
+     - 7.995
    * - 2
      - 0.843
-     - 1.697
-     - 2.187
-     - 3.201
-     - 3.599
-     - 4.413
-     - 4.757
+     - 1.633
+     - 2.108
+     - 3.107
+     - 3.510
+     - 4.332
+     - 4.681
    * - 3
      - 0.742
-     - 1.461
-     - 1.868
-     - 2.721
-     - 3.044
-     - 3.747
-     - 4.024
+     - 1.415
+     - 1.811
+     - 2.651
+     - 2.976
+     - 3.683
+     - 3.963
    * - 4
      - 0.626
-     - 1.189
-     - 1.498
-     - 2.166
-     - 2.409
-     - 2.980
-     - 3.184
+     - 1.163
+     - 1.468
+     - 2.129
+     - 2.373
+     - 2.946
+     - 3.151
    * - 5
      - 0.489
-     - 0.865
-     - 1.073
-     - 1.519
-     - 1.694
-     - 2.084
-     - 2.226
+     - 0.855
+     - 1.061
+     - 1.504
+     - 1.678
+     - 2.069
+     - 2.209
    * - 6
      - 0.394
-     - 0.653
-     - 0.792
-     - 1.105
-     - 1.224
-     - 1.495
-     - 1.597
+     - 0.651
+     - 0.788
+     - 1.102
+     - 1.218
+     - 1.491
+     - 1.590
    * - 7
      - 0.314
-     - 0.492
-     - 0.573
-     - 0.797
-     - 0.861
+     - 0.493
+     - 0.571
+     - 0.798
+     - 0.859
      - 1.043
-     - 1.103
+     - 1.099
 
 At code 7 the width steps by one unit plus the difference of the mux paths
 of the two taps. The odd taps reach the first mux level through a faster
@@ -237,14 +238,15 @@ Specification
 
 The binding rows 1 and 2 on the merged extraction of the block at the five
 corners of the specification, from ``.ci/run`` on a clean clone of commit
-34d9bd1 pinned to two cores, 2026-12-23
+a34788b pinned to two cores, 2026-12-23
 (``build/signoff/uwb_timing/spec/values.csv`` and the output of
 ``benches/width.py`` in each width run folder). A setting is written (code,
-k). The delay figures agree with Magic's own netlist to 0.001 ps. The width
-figures at the DAC codes carry the step error described under "Pulse
-width": at tt the 2 ns pick reads 2.102 ns at (5, 6) here, 1.894 ns at
-(3, 3) on Magic's netlist with the same bench, and 1.919 ns at (0, 1) in
-the long form.
+k), and the margin to the nearer limit follows each figure in brackets. The
+delay figures agree with Magic's own netlist within 0.01 ps and with a long
+form at a quarter of the step within 0.6 ps. The width figures at code 7
+agree with both within 0.41 ps; those at the DAC codes are up to 3.4 ps from
+the long form and up to 13 ps from Magic's netlist for a single setting
+(document "Sign-off").
 
 .. list-table::
    :header-rows: 1
@@ -257,40 +259,49 @@ the long form.
      - best_1ns_ns (ns), 0.9 to 1.1
      - best_2ns_ns (ns), 1.8 to 2.2
    * - tt, 1.2 V, 27 C
-     - 88.5
-     - 1.612
-     - 64.7 at (7, 6)
-     - 0.502 at (7, 2)
-     - 1.062 at (7, 6)
-     - 2.102 at (5, 6)
+     - 88.5 (61.5)
+     - 1.610 (0.810)
+     - 56.3 at (7, 6)
+     - 0.4929 at (7, 2) (42.9 ps)
+     - 1.0435 at (7, 6) (56.5 ps)
+     - 2.0704 at (5, 6) (129.6 ps)
    * - ss, 1.08 V, -40 C
-     - 144.6
-     - 2.994
-     - 86.4 at (7, 4)
-     - 0.543 at (7, 1)
-     - 0.973 at (7, 3)
-     - 1.979 at (6, 4)
+     - 144.7 (5.3)
+     - 2.992 (2.192)
+     - 84.2 at (7, 4)
+     - 0.5411 at (7, 1) (8.9 ps)
+     - 0.9634 at (7, 3) (63.4 ps)
+     - 1.9674 at (6, 4) (167.4 ps)
    * - ss, 1.08 V, 125 C
-     - 142.1
-     - 1.911
-     - 82.1 at (7, 6)
-     - 0.529 at (7, 1)
-     - 1.038 at (6, 2)
-     - 2.036 at (3, 2)
+     - 142.2 (7.8)
+     - 1.909 (1.109)
+     - 86.0 at (7, 6)
+     - 0.5254 at (7, 1) (24.6 ps)
+     - 1.0272 at (6, 2) (72.8 ps)
+     - 1.9611 at (3, 2) (161.1 ps)
    * - ff, 1.32 V, -40 C
-     - 57.4
-     - 1.287
-     - 44.2 at (7, 6)
-     - 0.520 at (3, 1)
-     - 1.033 at (3, 2)
-     - 1.987 at (3, 4)
+     - 57.4 (92.6)
+     - 1.285 (0.485)
+     - 37.9 at (7, 6)
+     - 0.5102 at (7, 4) (39.8 ps)
+     - 0.9940 at (1, 1) (94.0 ps)
+     - 1.9407 at (3, 4) (140.7 ps)
    * - ff, 1.32 V, 125 C
-     - 62.7
-     - 1.200
-     - 49.3 at (7, 6)
-     - 0.495 at (3, 1)
-     - 1.016 at (4, 3)
-     - 1.993 at (3, 5)
+     - 62.7 (87.3)
+     - 1.198 (0.398)
+     - 40.3 at (7, 6)
+     - 0.5058 at (3, 1) (44.2 ps)
+     - 1.0007 at (5, 4) (99.3 ps)
+     - 1.9928 at (4, 6) (192.8 ps)
+
+Two changes of this release cost margin at ss, 1.08 V, -40 C. The plain
+inverters moved the cells around the delay line, and the fast unit there
+rose from 144.6 ps (the run of commit 34d9bd1) to 144.73 ps, 0.13 ps of row
+1's fast margin. The 0.5 ns pick there (code 7, k = 1) read 0.543 ns in the
+former width bench, 0.5405 ns as a single edge from rest at a 1.25 ps step on
+the former layout (the review's run), and reads 0.5411 ns now in the bench
+and in its long form, so the layout change costs 0.6 ps of that margin,
+which is 8.9 ps.
 
 Rows 3 to 6 (the switch gate's edges, the isolation, the side lobe and the
 supply current) need the gate ladder, the RF switch and their benches, which
@@ -302,10 +313,11 @@ Special cases
 The special cases ran with ``benches/cases/run.sh`` and were checked with
 ``benches/cases/cases.py``, which the document "Edge cases of uwb_timing"
 describes. The pair bench runs all 64 select pairs over both ``din`` edges at
-code 7, with ``pulse`` loaded by 20 fF. The extracted runs at tt used an
-extraction of an earlier layout of the same circuit, which LVS matched to
-the schematic, and the runs at ss -40 C and ff 125 C the extraction of the
-present layout.
+code 7, with ``pulse`` loaded by 20 fF. The table gives the runs on the
+merged netlist of the present layout, with the plain inverters, at tt, ss
+-40 C and ff 125 C (``RUN_DIR=/tmp/runs/lead/cases15 LABEL=merged
+benches/cases/run.sh pairs build/merged/uwb_timing.spice CORNER`` at commit
+a34788b, 2026-12-23): all 256 checks passed at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -316,30 +328,27 @@ present layout.
    * - k = 0 (sel1 = sel2)
      - no pulse on either ``din`` edge; the compare holds the gate at
        ``vss``
-     - 105 uV / 79 uV / 157 uV
+     - 78 uV / 60 uV / 134 uV
    * - sel1 greater than sel2
      - no pulse on either ``din`` edge
-     - 121 uV / 90 uV / 183 uV
+     - 88 uV / 67 uV / 148 uV
    * - ``din`` falling, sel2 greater than sel1
      - no pulse; the taps rise in turn and NOT t1 AND t2 stays low
-     - 3.3 uV / 1.9 uV / 32 uV
+     - 2.7 uV / 2.1 uV / 47 uV
    * - back-to-back ones at 10 Mb/s
      - one pulse per one, none while ``din`` is low
      - see below
 
-At ss -40 C the deck of sel1 = 0 stopped at its operating point (time step
-too small at the source node of the b1 output leg of the bias reference), so
-those figures cover sel1 = 1 to 7, 56 of the 64 pairs, read from the run
-logs by a short script that was not kept. Every wanted pulse of those pairs
-reached 1.11 V at ``pulse``, and the gate node stayed below 20 mV where no
-pulse was wanted. At ff 125 C all 256 checks passed
-(``RUN_DIR=/tmp/runs/cases_final LABEL=extracted benches/cases/run.sh pairs
-NETLIST ffh``, 2026-12-23), and the gate node reached at most 30 mV where no
-pulse was wanted. At schematic level all 256 checks passed at tt, ss -40 C
-and ff 125 C.
+The gate node reached at most 23 mV at tt, 20 mV at ss -40 C and 31 mV at
+ff 125 C where no pulse was wanted. The earlier runs on the layout before
+the plain inverters had stopped at the operating point of the sel1 = 0 deck
+at ss -40 C; on the present netlist every deck ran. At schematic level all
+256 checks passed at tt, ss -40 C and ff 125 C.
 
 Three ones at 10 Mb/s (a rising ``din`` edge every 100 ns, ``din`` high for
-50 ns) with sel1 = 0 and sel2 = 7 give three pulses and no fourth. On the
+50 ns) with sel1 = 0 and sel2 = 7 give three pulses and no fourth (burst
+bench of ``benches/cases``, on the layout before the plain inverters, not
+rerun). On the
 extracted block at tt the widths are 1.107 ns three times at code 7, and
 12.182, 12.322 and 12.322 ns at code 0, where the first pulse is 140 ps
 shorter. At ss -40 C, code 7, they are 1.934 ns three times. The 10 to 90 %
@@ -350,14 +359,18 @@ Pattern dependence
 
 At the slow codes the width depends on what the line did before. The bias
 nets vbn and vbp have no decoupling, and the switching units kick them, so
-a unit is slower after a run of edges. On the extracted block at ss -40 C,
-code 0, a single ``din`` edge from rest gives k = 1, 2 and 7 widths of 3.67,
-7.60 and 23.90 ns (seven block instances in one deck, run by hand on
-2026-12-22 and not kept). The width bench gives 3.75, 8.46 and 25.11 ns
-for the same settings, after the windows of the smaller k, and earlier
-windowings of the bench differed from it by up to 2 ns at code 0. At code 7,
-where the bias nets sit at the rails, the width bench and the single edge
-agree within 7 ps. Decoupling on vbn and vbp is the planned cure.
+a unit is slower after a run of edges. The former width bench stepped sel2
+from one window to the next in one transient per code, and its long form at
+tt (12000 steps a code, the run of commit 739f339) read code 0 widths of
+4.212 and 5.683 ns at k = 2 and 3, where single edges from rest give 3.817
+and 5.160 ns (the step check of commit dcac870): 0.40 and 0.52 ns of
+history, on a layout that differs only around the static inverters. At code
+7, where the bias nets sit at the rails, the two agree within 4 ps. The width
+bench therefore times every setting from rest, and the figures of this
+datasheet are those of an isolated pulse. A pulse that follows another
+within a few hundred nanoseconds at a DAC code can be longer by up to that
+much; the three ones at 10 Mb/s above show 140 ps at code 0. Decoupling on
+vbn and vbp is the planned cure.
 
 Netlists and mismatch
 ---------------------
@@ -371,12 +384,28 @@ not averaged over the fingers. A Monte Carlo figure on the merged netlist
 therefore overstates the spread due to width and length, by up to the
 square root of ``m`` for that part, and is slightly pessimistic.
 
+A mismatch draw of the ``delay`` bench at ss, 1.08 V, -40 C, 20 samples with
+seed 4471, on a copy of the configuration with one stretch row on
+``delay.unit_fast_ns`` (``signoff sim -j 2 --seed 4471 --samples 20
+... delay --corner ss_cold`` on the merged netlist of commit dcac870,
+2026-12-23, not a sign-off): every sample measured all eight tap crossings.
+The fast unit spread from 141.56 to 147.25 ps (sigma 1.46 ps, nominal 144.73
+ps), so row 1's fast end held in all 20. The slow unit spread from 2.12 to
+4.55 ns (sigma 0.73 ns, nominal 2.99 ns); the latest tap7 fall came 36.3 ns
+after its ``din`` edge, inside the code-0 window, which now ends 55.8 ns after
+that edge. The window was 64 ns long (31.8 ns after the edge) when three of
+the 20 samples of the review's draw (seed 90210) gave no tap7 fall inside
+it. This is one draw of
+20 at one corner; the slow unit's spread is far above the 0.13 ns that the
+plan asks for at ff 125 C (finding R18), and it was not measured there.
+
 What was not measured
 ---------------------
 
-Rows 3 to 6 wait for the ladder, the switch and their benches. No mismatch
-ran, so the stretch row of the width's spread is not measured. The special
-cases on the extracted block ran at tt, ss -40 C and ff 125 C only, and the
-pair bench at code 7 only. The start-up after a supply ramp is given for the bias DAC
-alone (document "Delay line"). There is no LEF view and no behavioural
-model yet.
+Rows 3 to 6 wait for the ladder, the switch and their benches. The stretch
+row of the width's spread waits for the ``mc`` bench; the one mismatch draw
+above covers the delay bench at ss -40 C only. The pair bench ran on the
+extracted block at tt, ss -40 C and ff 125 C only, and at code 7 only; the
+back-to-back ones ran on the layout before the plain inverters. The start-up after a
+supply ramp is given for the bias DAC alone (document "Delay line"). There is
+no LEF view and no behavioural model yet.
