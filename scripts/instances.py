@@ -5,12 +5,11 @@ import math
 import os
 import sys
 
+# The card reader of the merge, and its failure
+from merge_fingers import Failure, spice_lines
+
 # Terminals of each model Magic writes for the kit
 MODELS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3}
-
-
-class Failure(Exception):
-    pass
 
 
 class Parser(argparse.ArgumentParser):
@@ -51,23 +50,12 @@ def cards(path):
     """Join continuation lines and return (line number, words) for each card."""
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except FileNotFoundError:
         raise Failure(f"no netlist {path}")
     except (OSError, UnicodeDecodeError) as error:
         raise Failure(f"cannot read netlist {path}: {error}")
-    found = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not found:
-                raise Failure(f"{path}:{number}: continuation with no card before it")
-            found[-1][1].extend(text[1:].split())
-            continue
-        found.append((number, text.split()))
-    return found
+    return spice_lines(text, path)
 
 
 def device(words, where):
