@@ -39,6 +39,10 @@ build/gds/%.gds: cells/%.tcl $(PACKAGE) scripts/magic_build.tcl scripts/extblock
 
 block: $(BLOCK_GDS)
 
+# The block places the gate-drive cell
+build/gds/uwb_timing.gds: build/gds/uwb_gate.gds
+build/blocks/uwb_timing.spice: blocks/uwb_gate/uwb_gate.sym
+
 # Blocks read the built cells from build/mag, relative to the project's root
 $(BLOCK_GDS): build/gds/%.gds: blocks/%/floorplan.tcl $(GDS) $(PACKAGE) scripts/magic_block.tcl scripts/extblock.py
 	@mkdir -p build/log

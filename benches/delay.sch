@@ -18,22 +18,27 @@ C {lab_pin.sym} -100 70 0 0 {name=l_sel2_1 sig_type=std_logic lab=0}
 C {lab_pin.sym} -100 90 0 0 {name=l_sel2_0 sig_type=std_logic lab=0}
 C {lab_pin.sym} 100 -90 0 1 {name=l_pulse sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 0 -140 0 0 {name=l_vdd sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 140 0 0 {name=l_vss sig_type=std_logic lab=0}
-C {vsource.sym} -400 200 0 0 {name=vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} -400 170 0 0 {name=l_vvdd_p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -400 230 0 0 {name=l_vvdd_m sig_type=std_logic lab=0}
-C {vsource.sym} -300 200 0 0 {name=vdin value="pulse(0 \{vdd\} \{start\} \{edge\} \{edge\} \{window/2\} \{2*window\})" savecurrent=false}
-C {lab_pin.sym} -300 170 0 0 {name=l_vdin_p sig_type=std_logic lab=din}
-C {lab_pin.sym} -300 230 0 0 {name=l_vdin_m sig_type=std_logic lab=0}
-C {vsource.sym} -200 200 0 0 {name=vtrim2 value="\{vdd*(floor(code/4) - 2*floor(code/8))\}" savecurrent=false}
-C {lab_pin.sym} -200 170 0 0 {name=l_vtrim2_p sig_type=std_logic lab=trim2}
-C {lab_pin.sym} -200 230 0 0 {name=l_vtrim2_m sig_type=std_logic lab=0}
-C {vsource.sym} -100 200 0 0 {name=vtrim1 value="\{vdd*(floor(code/2) - 2*floor(code/4))\}" savecurrent=false}
-C {lab_pin.sym} -100 170 0 0 {name=l_vtrim1_p sig_type=std_logic lab=trim1}
-C {lab_pin.sym} -100 230 0 0 {name=l_vtrim1_m sig_type=std_logic lab=0}
-C {vsource.sym} 0 200 0 0 {name=vtrim0 value="\{vdd*(code - 2*floor(code/2))\}" savecurrent=false}
-C {lab_pin.sym} 0 170 0 0 {name=l_vtrim0_p sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 0 230 0 0 {name=l_vtrim0_m sig_type=std_logic lab=0}
+C {lab_pin.sym} 0 210 0 0 {name=l_vss sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 110 0 0 {name=l_rsel2 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 130 0 0 {name=l_rsel1 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 150 0 0 {name=l_rsel0 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 170 0 0 {name=l_rfin sig_type=std_logic lab=0}
+C {lab_pin.sym} 100 170 0 1 {name=l_rfout sig_type=std_logic lab=0}
+C {vsource.sym} -400 400 0 0 {name=vvdd value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} -400 370 0 0 {name=l_vvdd_p sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 430 0 0 {name=l_vvdd_m sig_type=std_logic lab=0}
+C {vsource.sym} -300 400 0 0 {name=vdin value="pulse(0 \{vdd\} \{start\} \{edge\} \{edge\} \{window/2\} \{2*window\})" savecurrent=false}
+C {lab_pin.sym} -300 370 0 0 {name=l_vdin_p sig_type=std_logic lab=din}
+C {lab_pin.sym} -300 430 0 0 {name=l_vdin_m sig_type=std_logic lab=0}
+C {vsource.sym} -200 400 0 0 {name=vtrim2 value="\{vdd*(floor(code/4) - 2*floor(code/8))\}" savecurrent=false}
+C {lab_pin.sym} -200 370 0 0 {name=l_vtrim2_p sig_type=std_logic lab=trim2}
+C {lab_pin.sym} -200 430 0 0 {name=l_vtrim2_m sig_type=std_logic lab=0}
+C {vsource.sym} -100 400 0 0 {name=vtrim1 value="\{vdd*(floor(code/2) - 2*floor(code/4))\}" savecurrent=false}
+C {lab_pin.sym} -100 370 0 0 {name=l_vtrim1_p sig_type=std_logic lab=trim1}
+C {lab_pin.sym} -100 430 0 0 {name=l_vtrim1_m sig_type=std_logic lab=0}
+C {vsource.sym} 0 400 0 0 {name=vtrim0 value="\{vdd*(code - 2*floor(code/2))\}" savecurrent=false}
+C {lab_pin.sym} 0 370 0 0 {name=l_vtrim0_p sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 0 430 0 0 {name=l_vtrim0_m sig_type=std_logic lab=0}
 C {code_shown.sym} 300 -260 0 0 {name=control only_toplevel=false value="
 * Defaults for a run outside signoff, which sets vdd itself
 .param vdd=1.2 code=7 window=10n start=0.2n edge=20p

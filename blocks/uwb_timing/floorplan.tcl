@@ -124,6 +124,13 @@ groups {
             buf_d2 {cell uwb_inverter_plain at {{buf_d1.vdd e} 0}}
         }
     }
+    drive {
+        at {16.0 -20.86}
+        ring none
+        cells {
+            gatedrive {cell uwb_gate at {0 0}}
+        }
+    }
 }
 
 # Metal3 runs along the channels and Metal2 drops from the pins across them,
@@ -414,6 +421,20 @@ straps {
     vdd_gate_sb {layer m1 width 0.34 path {{and_s.vdd e} {and_sb.vdd w}}}
     vdd_gate_a {layer m1 width 0.34 path {{and_sb.vdd e} {and_a.vdd w}}}
     vdd_gate_d1 {layer m1 width 0.34 path {{buf_p2.vdd e} {buf_d1.vdd w}}}
+
+    # Gate drive below the gate row, across a channel that carries the ladder
+    # input west to the cell's input on its west edge. vdd drops on Metal3
+    # through the gap before the ladder buffers, whose pins leave no room for
+    # Metal2 there, onto the series ladder's rail beside the free end of the
+    # cell's upper row.
+    ladder_in_down {layer m3 width 0.2 path {{buf_d2.out} {y -7.8}} vias {0}}
+    ladder_in {layer m4 width 0.2 path {{strap ladder_in_down} {x 15.4}} vias {0 1}}
+    ladder_in_drop {layer m3 width 0.2 path {{strap ladder_in} {y gatedrive.pulse_in}} vias {1}}
+    ladder_in_east {layer m2 width 0.2 path {{strap ladder_in_drop} {x gatedrive.pulse_in}}}
+    vdd_drive_top {layer m2 width 0.2 path {{buf_p2.vdd e 0.4} {y -1.9}} vias {0}}
+    vdd_drive {layer m3 width 0.2 path {{strap vdd_drive_top} {y -15.02}} vias {0 1}}
+    vdd_drive_foot {layer m2 width 0.2 path {{strap vdd_drive} {y -14.5}} vias {0}}
+    vss_drive {layer m2 width 0.2 path {{17.0 -7.05} {y -8.55}} vias {0 1}}
 }
 
 # Ports in their netlist order
@@ -428,13 +449,19 @@ ports {
     sel2[2] {at {0.24 5.07} layer m3}
     sel2[1] {at {0.24 4.52} layer m3}
     sel2[0] {at {0.24 3.97} layer m3}
+    rsel[2] {pin gatedrive.rsel[2]}
+    rsel[1] {pin gatedrive.rsel[1]}
+    rsel[0] {pin gatedrive.rsel[0]}
+    rfin {pin gatedrive.rfin}
     pulse {pin buf_p2.out edge e}
+    rfout {pin gatedrive.rfout}
     vdd {pin u7.vdd}
     vss {pin u7.vss}
 }
 
 # Taps on the junction after each cell, the bias nets, the mux outputs, the
-# compare enable and the gate output before the pulse buffers
+# compare enable, the AND output before the pulse buffers, and the two
+# switch gates
 nets {
     tap0 {pin u0.out edge e}
     tap1 {pin u1.out edge e}
@@ -449,5 +476,7 @@ nets {
     t1 {pin t1_l3.y edge e}
     t2 {pin t2_l3.y edge e}
     en {strap en}
-    gate {pin and_hold.y edge e}
+    and_out {pin and_hold.y edge e}
+    gate {pin gatedrive.gate}
+    gate_shunt {pin gatedrive.gate_shunt}
 }

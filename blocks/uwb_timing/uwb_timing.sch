@@ -16,9 +16,14 @@ C {ipin.sym} -400 60 0 0 {name=p_sel1_0 lab=sel1[0]}
 C {ipin.sym} -400 90 0 0 {name=p_sel2_2 lab=sel2[2]}
 C {ipin.sym} -400 120 0 0 {name=p_sel2_1 lab=sel2[1]}
 C {ipin.sym} -400 150 0 0 {name=p_sel2_0 lab=sel2[0]}
-C {opin.sym} -400 180 0 0 {name=p_pulse lab=pulse}
-C {iopin.sym} -400 210 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -400 180 0 0 {name=p_rsel2 lab=rsel[2]}
+C {ipin.sym} -400 210 0 0 {name=p_rsel1 lab=rsel[1]}
+C {ipin.sym} -400 240 0 0 {name=p_rsel0 lab=rsel[0]}
+C {ipin.sym} -400 270 0 0 {name=p_rfin lab=rfin}
+C {opin.sym} -400 300 0 0 {name=p_pulse lab=pulse}
+C {opin.sym} -400 330 0 0 {name=p_rfout lab=rfout}
+C {iopin.sym} -400 360 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 390 0 0 {name=p_vss lab=vss}
 C {uwb_inverter.sym} 0 -10 0 0 {name=xbuffer}
 C {lab_pin.sym} -80 -20 0 0 {name=l_din sig_type=std_logic lab=din}
 C {lab_pin.sym} 0 -60 0 0 {name=l_buffer_vdd sig_type=std_logic lab=vdd}
@@ -414,12 +419,12 @@ C {lab_pin.sym} 2560 1570 0 0 {name=l_and_hold_a sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2560 1590 0 0 {name=l_and_hold_b sig_type=std_logic lab=gate_r}
 C {lab_pin.sym} 2560 1610 0 0 {name=l_and_hold_s sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2560 1630 0 0 {name=l_and_hold_sb sig_type=std_logic lab=en}
-C {lab_pin.sym} 2720 1570 0 1 {name=l_and_hold_y sig_type=std_logic lab=gate}
+C {lab_pin.sym} 2720 1570 0 1 {name=l_and_hold_y sig_type=std_logic lab=and_out}
 C {lab_pin.sym} 2640 1530 0 0 {name=l_and_hold_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2640 1670 0 0 {name=l_and_hold_vss sig_type=std_logic lab=vss}
 T {Pulse buffers} -80 2000 0 0 0.4 0.4 {}
 C {uwb_inverter_small.sym} 0 2140 0 0 {name=xbuf_p1}
-C {lab_pin.sym} -80 2130 0 0 {name=l_buf_p1_in sig_type=std_logic lab=gate}
+C {lab_pin.sym} -80 2130 0 0 {name=l_buf_p1_in sig_type=std_logic lab=and_out}
 C {lab_pin.sym} 80 2130 0 1 {name=l_buf_p1_out sig_type=std_logic lab=pulse_b}
 C {lab_pin.sym} 0 2090 0 0 {name=l_buf_p1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 2190 0 0 {name=l_buf_p1_vss sig_type=std_logic lab=vss}
@@ -429,12 +434,22 @@ C {lab_pin.sym} 320 2130 0 1 {name=l_buf_p2_out sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 240 2090 0 0 {name=l_buf_p2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 2190 0 0 {name=l_buf_p2_vss sig_type=std_logic lab=vss}
 C {uwb_inverter_small.sym} 480 2140 0 0 {name=xbuf_d1}
-C {lab_pin.sym} 400 2130 0 0 {name=l_buf_d1_in sig_type=std_logic lab=gate}
+C {lab_pin.sym} 400 2130 0 0 {name=l_buf_d1_in sig_type=std_logic lab=and_out}
 C {lab_pin.sym} 560 2130 0 1 {name=l_buf_d1_out sig_type=std_logic lab=drive_b}
 C {lab_pin.sym} 480 2090 0 0 {name=l_buf_d1_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 2190 0 0 {name=l_buf_d1_vss sig_type=std_logic lab=vss}
 C {uwb_inverter_plain.sym} 720 2140 0 0 {name=xbuf_d2}
 C {lab_pin.sym} 640 2130 0 0 {name=l_buf_d2_in sig_type=std_logic lab=drive_b}
-C {lab_pin.sym} 800 2130 0 1 {name=l_buf_d2_out sig_type=std_logic lab=gate_drive}
+C {lab_pin.sym} 800 2130 0 1 {name=l_buf_d2_out sig_type=std_logic lab=ladder_in}
 C {lab_pin.sym} 720 2090 0 0 {name=l_buf_d2_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 2190 0 0 {name=l_buf_d2_vss sig_type=std_logic lab=vss}
+T {Gate drive} 960 1990 0 0 0.4 0.4 {}
+C {uwb_gate.sym} 1100 2140 0 0 {name=xgatedrive}
+C {lab_pin.sym} 1000 2090 0 0 {name=l_gatedrive_in sig_type=std_logic lab=ladder_in}
+C {lab_pin.sym} 1000 2110 0 0 {name=l_gatedrive_rsel2 sig_type=std_logic lab=rsel[2]}
+C {lab_pin.sym} 1000 2130 0 0 {name=l_gatedrive_rsel1 sig_type=std_logic lab=rsel[1]}
+C {lab_pin.sym} 1000 2150 0 0 {name=l_gatedrive_rsel0 sig_type=std_logic lab=rsel[0]}
+C {lab_pin.sym} 1000 2170 0 0 {name=l_gatedrive_rfin sig_type=std_logic lab=rfin}
+C {lab_pin.sym} 1200 2170 0 1 {name=l_gatedrive_rfout sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 1100 2040 0 0 {name=l_gatedrive_vdd sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 2240 0 0 {name=l_gatedrive_vss sig_type=std_logic lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 80 -120 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -120 {}
+L 4 80 -120 80 190 {}
+L 4 80 190 -80 190 {}
+L 4 -80 190 -80 -120 {}
 L 7 -100 -90 -80 -90 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=din dir=in}
 T {din} -75 -94 0 0 0.2 0.2 {}
@@ -41,14 +41,29 @@ T {sel2[1]} -75 66 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=sel2[0] dir=in}
 T {sel2[0]} -75 86 0 0 0.2 0.2 {}
+L 7 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=rsel[2] dir=in}
+T {rsel[2]} -75 106 0 0 0.2 0.2 {}
+L 7 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=rsel[1] dir=in}
+T {rsel[1]} -75 126 0 0 0.2 0.2 {}
+L 7 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=rsel[0] dir=in}
+T {rsel[0]} -75 146 0 0 0.2 0.2 {}
+L 7 -100 170 -80 170 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=rfin dir=in}
+T {rfin} -75 166 0 0 0.2 0.2 {}
 L 7 80 -90 100 -90 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=pulse dir=out}
 T {pulse} 75 -94 0 1 0.2 0.2 {}
+L 7 80 170 100 170 {}
+B 5 97.5 167.5 102.5 172.5 {name=rfout dir=out}
+T {rfout} 75 166 0 1 0.2 0.2 {}
 L 7 0 -140 0 -120 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=vdd dir=inout}
 T {vdd} 4 -118 0 0 0.2 0.2 {}
-L 7 0 120 0 140 {}
-B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout}
-T {vss} 4 106 0 0 0.2 0.2 {}
+L 7 0 190 0 210 {}
+B 5 -2.5 207.5 2.5 212.5 {name=vss dir=inout}
+T {vss} 4 176 0 0 0.2 0.2 {}
 T {@symname} -75 -136 0 0 0.25 0.25 {}
-T {@name} -75 124 0 0 0.25 0.25 {}
+T {@name} -75 194 0 0 0.25 0.25 {}
