@@ -46,18 +46,18 @@ ports=$(awk 'tolower($1) == ".subckt" && $2 == "uwb_gate" { for (i = 3; i <= NF;
 nets=""
 for port in $ports; do
   case $port in
-    pulse_in|rfin|rfout|vdd) net=$port ;;
+    pulse_in|rfin|rfout|gate|gate_shunt|vdd) net=$port ;;
     vss) net=0 ;;
     rsel\[[0-2]\]) net=rsel_${port:5:1} ;;
     *) echo "run.sh: uwb_gate has a port $port that the bench does not drive" >&2; exit 1 ;;
   esac
   nets="$nets $net"
 done
-for port in pulse_in 'rsel[2]' 'rsel[1]' 'rsel[0]' rfin rfout vdd vss; do
+for port in pulse_in 'rsel[2]' 'rsel[1]' 'rsel[0]' rfin rfout gate gate_shunt vdd vss; do
   [[ " $ports " == *" $port "* ]] || { echo "run.sh: uwb_gate in $1 has no port $port" >&2; exit 1; }
 done
 
-# Write a probe copy with gate and the far end of its ladder body as ports
+# Write a probe copy with the far end of the gate's ladder body as one more port
 # The charge deck drives both with the same ramp, so no current flows in that body
 # and the probe source carries only the charge of the gate net.
 probe=$run/$label/netlist/uwb_gate_probe.spice
@@ -65,7 +65,7 @@ if [[ " $parts " == *" hand "* ]]; then
   ladder_end=$(awk '$1 ~ /^[Xx]/ && $5 == "rppd" && ($2 == "gate" || $3 == "gate") { print ($2 == "gate" ? $3 : $2); count++ }
     END { if (count != 1) exit 1 }' "$netlist") ||
     { echo "run.sh: gate in $1 does not touch exactly one rppd body" >&2; exit 1; }
-  sed -e "s/^\.subckt uwb_gate .*/& gate $ladder_end/I" -e 's/^\(\.subckt\) uwb_gate /\1 uwb_gate_probe /I' \
+  sed -e "s/^\.subckt uwb_gate .*/& $ladder_end/I" -e 's/^\(\.subckt\) uwb_gate /\1 uwb_gate_probe /I' \
     -e 's/^\.ends uwb_gate$/.ends uwb_gate_probe/I' "$netlist" > "$probe"
 fi
 
@@ -82,15 +82,15 @@ analysis() {
     edge)
       step=$(awk -v n="$edge_steps" 'BEGIN { printf "%.6g", 25e-9 / n }')
       cat <<EOT
-save v(xg.gate) v(xg.gate_shunt) v(vdd) v(pulse_in)
+save v(gate) v(gate_shunt) v(vdd) v(pulse_in)
 tran $step 25n 0 $step
-meas tran gate_rise trig v(xg.gate) val=$low rise=1 td=1.5n targ v(xg.gate) val=$high rise=1 td=1.5n
-meas tran gate_fall trig v(xg.gate) val=$high fall=1 td=1.5n targ v(xg.gate) val=$low fall=1 td=1.5n
-meas tran shunt_rise trig v(xg.gate_shunt) val=$low rise=1 td=1.5n targ v(xg.gate_shunt) val=$high rise=1 td=1.5n
-meas tran shunt_fall trig v(xg.gate_shunt) val=$high fall=1 td=1.5n targ v(xg.gate_shunt) val=$low fall=1 td=1.5n
+meas tran gate_rise trig v(gate) val=$low rise=1 td=1.5n targ v(gate) val=$high rise=1 td=1.5n
+meas tran gate_fall trig v(gate) val=$high fall=1 td=1.5n targ v(gate) val=$low fall=1 td=1.5n
+meas tran shunt_rise trig v(gate_shunt) val=$low rise=1 td=1.5n targ v(gate_shunt) val=$high rise=1 td=1.5n
+meas tran shunt_fall trig v(gate_shunt) val=$high fall=1 td=1.5n targ v(gate_shunt) val=$low fall=1 td=1.5n
 set wr_singlescale
 set wr_vecnames
-wrdata edge_rsel$code.txt v(xg.gate) v(xg.gate_shunt) v(vdd)
+wrdata edge_rsel$code.txt v(gate) v(gate_shunt) v(vdd)
 EOT
       ;;
     iso|il)
@@ -116,7 +116,7 @@ EOT
       ;;
     charge)
       cat <<EOT
-save i(vprobe) v(xg.gate)
+save i(vprobe) v(gate)
 tran 1p 2n 0 1p
 meas tran charge integ i(vprobe) from=0 to=2n
 let gate_ff = -charge / $vdd * 1e15
@@ -136,9 +136,9 @@ runcase() {
     edge) top=1 ;;
     iso) carrier=$amplitude ;;
     il) carrier=$amplitude start=1 top=1 ;;
-    ladder) cell=$probe instance="xg$nets gate ladder_end uwb_gate_probe" sources="vprobe gate 0 0.1" ;;
+    ladder) cell=$probe instance="xg$nets ladder_end uwb_gate_probe" sources="vprobe gate 0 0.1" ;;
     charge)
-      cell=$probe instance="xg$nets gate ladder_end uwb_gate_probe"
+      cell=$probe instance="xg$nets ladder_end uwb_gate_probe"
       sources="vprobe gate 0 pwl(0 0 100p 0 300p $vdd)"$'\n'"vend ladder_end 0 pwl(0 0 100p 0 300p $vdd)" ;;
   esac
   mkdir -p "$dir"
@@ -199,7 +199,7 @@ for cor in $corners; do
   dir=$run/$label/$cor
   if [[ " $parts " == *" edge "* ]]; then
     echo "Edges at $cor"
-    "$python" "$post/edges.py" "$dir/edge_rsel0/edge_rsel0.txt" "$dir/edge_rsel7/edge_rsel7.txt" \
+    "$python" "$post/edges.py" --node 'v(gate)' "$dir/edge_rsel0/edge_rsel0.txt" "$dir/edge_rsel7/edge_rsel7.txt" \
       > "$dir/edges.txt" || status=1
   fi
   if [[ " $parts " == *" iso "* ]]; then

@@ -88,11 +88,8 @@ ports {
     rsel[0] {pin rsel0.in edge w}
     rfin {pin switch.rfin edge w}
     rfout {pin switch.rfout edge e}
-    vdd {pin drive_series.vdd}
-    vss {pin drive_series.vss}
-}
-
-nets {
     gate {pin switch.gs}
     gate_shunt {pin switch.gsh}
+    vdd {pin drive_series.vdd}
+    vss {pin drive_series.vss}
 }

@@ -10,8 +10,10 @@ C {ipin.sym} -400 -140 0 0 {name=p_rsel_1 lab=rsel[1]}
 C {ipin.sym} -400 -110 0 0 {name=p_rsel_0 lab=rsel[0]}
 C {ipin.sym} -400 -80 0 0 {name=p_rfin lab=rfin}
 C {opin.sym} -400 -50 0 0 {name=p_rfout lab=rfout}
-C {iopin.sym} -400 -20 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -400 10 0 0 {name=p_vss lab=vss}
+C {opin.sym} -400 -20 0 0 {name=p_gate lab=gate}
+C {opin.sym} -400 10 0 0 {name=p_gate_shunt lab=gate_shunt}
+C {iopin.sym} -400 40 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 70 0 0 {name=p_vss lab=vss}
 C {uwb_inverter_plain.sym} -240 0 0 0 {name=xinput}
 C {lab_pin.sym} -320 -10 0 0 {name=l_input_in sig_type=std_logic lab=pulse_in}
 C {lab_pin.sym} -160 -10 0 1 {name=l_input_out sig_type=std_logic lab=buffered}

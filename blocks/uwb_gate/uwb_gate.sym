@@ -29,6 +29,12 @@ T {rfin} -75 26 0 0 0.2 0.2 {}
 L 7 80 30 100 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=rfout dir=out}
 T {rfout} 75 26 0 1 0.2 0.2 {}
+L 7 80 -30 100 -30 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=gate dir=out}
+T {gate} 75 -34 0 1 0.2 0.2 {}
+L 7 80 -10 100 -10 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=gate_shunt dir=out}
+T {gate_shunt} 75 -14 0 1 0.2 0.2 {}
 L 7 0 -100 0 -80 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 T {vdd} 4 -78 0 0 0.2 0.2 {}

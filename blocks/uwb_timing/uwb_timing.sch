@@ -451,5 +451,7 @@ C {lab_pin.sym} 1000 2130 0 0 {name=l_gatedrive_rsel1 sig_type=std_logic lab=rse
 C {lab_pin.sym} 1000 2150 0 0 {name=l_gatedrive_rsel0 sig_type=std_logic lab=rsel[0]}
 C {lab_pin.sym} 1000 2170 0 0 {name=l_gatedrive_rfin sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1200 2170 0 1 {name=l_gatedrive_rfout sig_type=std_logic lab=rfout}
+C {lab_pin.sym} 1200 2110 0 1 {name=l_gatedrive_gate sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1200 2130 0 1 {name=l_gatedrive_gate_shunt sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 1100 2040 0 0 {name=l_gatedrive_vdd sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 2240 0 0 {name=l_gatedrive_vss sig_type=std_logic lab=vss}
