@@ -48,8 +48,10 @@ neighbouring cells that stand apart instead of abutting. Every GDS gets EXTBlock
 `scripts/extblock.py` after Magic has written it.
 The block schematic `blocks/NAME/NAME.sch`, written in xschem and not generated, becomes
 `build/blocks/NAME.spice`, and each testbench `benches/NAME.sch` a plain
-ngspice deck `build/benches/NAME.spice`; open them in xschem with
-`xschem --rcfile xschemrc FILE`.
+ngspice deck `build/benches/NAME.spice`; open them in xschem from the
+repository root with `xschem --rcfile xschemrc FILE`. That file sets `PDK` to
+`ihp-sg13g2` for xschem and the tools it starts, so the schematics open
+whatever your environment's `PDK` holds.
 `make merged` runs `signoff extract` on `uwb_timing` and `uwb_gate` and
 merges the parallel fingers of each extraction into one kit device with
 `m=N` (`scripts/merge_fingers.py`, into `build/merged/NAME.spice`). The
@@ -199,7 +201,7 @@ the design and its figures.
 | `make check-footprint` | Each footprint report equals the GDS bounding box |
 | `make check-one-cell` | Each file in `views/` and `build/mag` holds exactly one cell |
 | `make check-pending` | `signoff/pending` lists no part that exists, and every part of the first release not built yet; a fault counts as built once its `[[fault]]` entry is in the configuration, and the floorplans once no spacer report lists a spacer |
-| `tests/run` | The tests of these checks, of the dict checker and of the views |
+| `tests/run` | The tests of these checks, of the dict checker and of the views, and the drawing of the block and bench schematics with `PDK` unset or naming another kit (`tests/test_xschem_svg.py`) |
 
 ## Repository
 
