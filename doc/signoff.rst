@@ -86,7 +86,12 @@ series ladder, no longer matches the schematic, so signoff refuses its merged
 netlist, while signoff's own extraction is still written when LVS fails. The
 patch of such a fault therefore also removes ``extracted`` from the
 configuration in its copy, and signoff simulates its own extraction of the
-faulted layout, at the unmerged cost. No such fault is built yet.
+faulted layout, at the unmerged cost. ``shorted_gate_resistor_edge`` is
+such a fault (section "Time of each bench and fault"). Under a layout fault
+only the nets labelled in the top cell keep their names, so the switch gates
+``gate`` and ``gate_shunt`` are ports of ``uwb_gate``: the block's schematic
+then names them at its own level, and the ``edge`` bench probes
+``v(xdut.gate)`` on either netlist.
 
 The kit's mismatch model scales the threshold and mobility draws with ``m``
 but draws the width and length offsets once per instance. A Monte Carlo run

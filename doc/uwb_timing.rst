@@ -5,9 +5,10 @@ uwb_timing datasheet
 The pulse starts when a first tap of a trimmed delay line falls and ends when a
 later tap falls, so its width is k unit delays plus a fixed offset, with
 k = sel2 - sel1. A 3-bit code sets the unit delay. The block is the timing
-front end of a switched-oscillator IR-UWB transmitter. In the transmitter the
-pulse gates the oscillator's RF switch through a gate ladder, which is not in
-this block yet.
+front end of a switched-oscillator IR-UWB transmitter: the same pulse drives
+the gates of a series-shunt RF switch from ``rfin`` to ``rfout`` through two
+gate-resistor ladders, whose 3-bit code ``rsel`` sets how fast the switch
+opens and closes, and so shapes the edges of the RF burst.
 
 Ports
 -----
@@ -30,9 +31,19 @@ Ports
    * - ``sel2[2:0]``
      - in
      - tap that ends the pulse; no pulse unless sel2 is above sel1
+   * - ``rsel[2:0]``
+     - in
+     - gate resistor code, 0 fastest switch edges, 7 slowest
+   * - ``rfin``
+     - in
+     - RF input of the switch, for a 50 ohm source
    * - ``pulse``
      - out
      - the pulse, buffered for a probe or pad of about 20 fF
+   * - ``rfout``
+     - out
+     - RF output of the switch, for a 50 ohm load; held at ``vss`` by the
+       shunt switch while no pulse is present
    * - ``vdd``, ``vss``
      - supply
      - 1.2 V +/- 10 %
@@ -47,8 +58,14 @@ the taps ``tap0`` to ``tap7`` after the units fall in turn, one unit apart,
 when ``din`` rises. Mux t1 passes tap sel1 and mux t2 tap sel2. The gate forms
 NOT t1 AND t2, so ``pulse`` rises one path delay after t1 falls and falls one
 path delay after t2 falls. A static compare of the selects holds the gate at
-``vss`` unless sel2 is above sel1. A second buffer drives the future ladder
-input, so that a fault on the ladder does not reach ``pulse``.
+``vss`` unless sel2 is above sel1. A second pair of buffers drives the input
+of the gate-drive cell, so that a fault on the ladders does not reach
+``pulse``. In that cell the series driver charges the series switch's gate
+``gate`` through the series ladder, and the shunt driver discharges the shunt
+switch's gate ``gate_shunt`` through the shunt ladder, so the series switch
+conducts and the shunt switch is off for the length of the pulse. Each
+ladder is a chain of ``rppd`` segments of one, two and four units, each
+bypassed by a transmission gate that ``rsel`` opens.
 
 The offset of the width is not cancelled. Each mux output is restored by an
 inverter pair, and the t2 path has four more inverters than the t1 path,
@@ -65,24 +82,30 @@ you time a pulse (document "Delay line", section "Start-up").
 Layout
 ------
 
-The block is 132.71 um by 55.60 um (7378.7 um\ :sup:`2`, from
+The block is 132.71 um by 69.26 um (9191.5 um\ :sup:`2`, from
 ``build/footprint/uwb_timing.tcl``), against the stretch row of 3000
 um\ :sup:`2`. It stands in six p-tap rings, from the top: the reference
 cell of the bias DAC, the bias group, the delay line, mux t1 with the
 equality half of the select compare, mux t2 with the greater-than half, and
-the gate row with the AND gate, the hold leaf and the pulse buffers. The
-ports ``sel1[2:0]``, ``sel2[2:0]`` and ``trim[2:0]`` are labelled on Metal3
-at the west edge, ``din`` on the buffer's input pin, and ``pulse`` on the
-output pin of its buffer in the gate row. The floorplan is
+the gate row with the AND gate, the hold leaf and the pulse and ladder
+buffers. The gate-drive cell ``uwb_gate`` (102.5 um by 12.46 um, in its own
+p-tap ring) stands below the gate row, across a channel that carries the
+ladder input west to the cell's input and the cell's ring tie. Its ``vdd``
+comes down on Metal3 through the gap before the ladder buffers. The ports
+``sel1[2:0]``, ``sel2[2:0]`` and ``trim[2:0]`` are labelled on Metal3 at the
+west edge, ``din`` on the buffer's input pin, ``pulse`` on the output pin of
+its buffer in the gate row, and ``rsel[2:0]``, ``rfin`` and ``rfout`` on the
+pins of the gate-drive cell. The floorplan is
 ``blocks/uwb_timing/floorplan.tcl``. A LEF view is not written yet.
 
 Each cell is counted by its device instances in Magic's extraction, every
 drawn finger, dummy and ``rppd`` body counting once, since the simulator's
 time grows with them. The table is ``build/instances.txt`` of ``make
-instances`` at commit dcac870, which made the plain inverters. The block's 1044
-instances (1242 before the select and code complements and the two output
-buffers became plain inverters) merge into 496 devices in the netlist that
-the benches simulate (document "Sign-off").
+instances`` at the commit that placed the gate-drive cell in the block. The
+block's 1545 instances merge into 575 devices in the netlist that the benches
+simulate (document "Sign-off"). Without the gate-drive cell the block held
+1044 instances, 496 merged, and 1242 before the select and code complements
+and the two output buffers became plain inverters.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +154,14 @@ the benches simulate (document "Sign-off").
      - 25.3
      - 12
      - 4
+   * - ``uwb_gate``
+     - 1277.2
+     - 501, merged 81
+     - 1 (the gate-drive cell, with its own drivers, ladders, switch and four
+       plain inverters)
    * - ``uwb_timing``
-     - 7378.7
-     - 1044, merged 496
+     - 9191.5
+     - 1545, merged 575
      - the block
 
 Pulse width
@@ -232,6 +260,27 @@ of the two taps. The odd taps reach the first mux level through a faster
 path than the even taps, so the steps from an odd to an even k are larger
 than those from an even to an odd k. The least step lies at code 7 at every
 corner.
+
+Switch gate edges
+-----------------
+
+The ``edge`` bench (``benches/edge.sch``) measures the 10-90 % edges at the
+series switch's gate ``gate`` on the extracted block with the carrier off and
+50 ohm on ``rfin`` and ``rfout``. Each run is one ``din`` edge from rest at
+trim code 0 and k = 2, which gives a pulse of 2.65 ns at ff, 125 C and
+more elsewhere, long enough for the gate to settle at rsel 7 before it falls.
+The fast figure is the slower of the rise and the fall at rsel 0, the slow
+figure the faster of the two at rsel 7. The edges at ``gate_shunt`` fall
+first and are printed only. The table gives the edges in ns from the runs
+named under "Specification".
+
+EDGE_TABLE
+
+At rsel 7 the shunt gate's edges are 2.4 to 3.9 % slower than the like
+edges at ``gate``, and at rsel 0 the shunt gate's fall is the fastest of the
+four edges. The block's edges agree with those of the extracted cell alone
+(document "Gate drive characterisation") within 5 ps, so the ladder input's
+wiring across the channel does not slow the gate drive.
 
 Specification
 -------------

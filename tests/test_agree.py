@@ -44,6 +44,12 @@ suite.case("factor of two caught", differs("2.0 times apart", "edge", "--ratio",
 suite.case("ratio of a negative value refused", differs("two positive values", "edge", "--ratio", "1.5", "-1.4", "1.3"))
 suite.case("ratio limit under 1 refused", differs("under 1", "edge", "--ratio", "0.9", "1.4", "1.3"))
 
+# The block's slow edge at tt against 2.2 R C of the cell's ladder and gate charge
+# (benches/edge/hand.sh), and the same with the figure doubled or the fast edge in its place
+suite.case("block slow edge agrees", agrees("slow_edge_block", "--ratio", "1.5", "1.430", "1.288"))
+suite.case("block slow edge doubled caught", differs("times apart", "slow_edge_block", "--ratio", "1.5", "2.860", "1.288"))
+suite.case("block fast edge in place of the slow caught", differs("times apart", "slow_edge_block", "--ratio", "1.5", "0.129", "1.288"))
+
 # Missing and garbled input
 suite.case("garbled number", differs("not a number", "iso", "--db", "1", "38.3x", "38.2"))
 suite.case("not finite", differs("not a number", "iso", "--db", "1", "nan", "38.2"))

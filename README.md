@@ -143,9 +143,11 @@ a diagonal step.
 `uwb_gate` (`blocks/uwb_gate/`) shapes the gates of the RF switch: an input
 inverter, the series and shunt drivers, the two ladders on one code
 `rsel[2:0]` with its complements made inside, and the switch, all in one
-p-tap ring. Its ports are `pulse_in`, `rsel[2:0]`, `rfin`, `rfout`, `vdd` and
-`vss`, and the switch gates `gate` and `gate_shunt` are labelled. It is placed
-by its floorplan like a block and signed off as a cell of its own. The
+p-tap ring. Its ports are `pulse_in`, `rsel[2:0]`, `rfin`, `rfout`, the two
+switch gates `gate` and `gate_shunt` (outputs for probing, so that a bench
+finds them under the same names in the schematic and in a faulty layout),
+`vdd` and `vss`. It is placed by its floorplan like a block and signed off as
+a cell of its own, and the block places it. The
 document "Gate drive" in `doc/` gives its design and figures, and the
 document "Gate drive sizing" (`benches/gate_sizing/`) the schematic-level
 bench that chose its sizes. `benches/gate/run.sh NETLIST` measures the
@@ -156,8 +158,7 @@ insertion loss, with an AC run and a hand estimate as checks at tt (document
 (10-90 % edges, the fast and slow figures of row 3), `benches/carrier.py`
 (the 4 GHz amplitude by a coherent DFT over whole cycles, against the
 matched through level) and `benches/agree.py` (a figure against a second
-simulation or a hand estimate). The block `uwb_timing` does not place the
-cell yet.
+simulation or a hand estimate).
 
 ## The block and its benches
 
@@ -165,11 +166,14 @@ cell yet.
 units, taps `tap0` to `tap7` after each unit), the trim bias DAC, the
 two 8:1 tap muxes below the line, each a tree of seven `mux_leaf` cells with
 its select complements, the select compare in the free ends of the mux rows,
-and the gate row: the AND gate with its restore and delay inverters, the hold
-leaf and two pulse buffers. Its ports are `din`, `trim[2:0]`, `sel1[2:0]`,
-`sel2[2:0]`, `pulse`, `vdd` and `vss`, and the inner nets `tap0` to `tap7`,
-`vbn`, `vbp`, `t1` and `t2` (the mux outputs) are labelled in the top cell.
-The second buffer's output, the future ladder input, carries no label. The
+the gate row: the AND gate with its restore and delay inverters, the hold
+leaf and two buffers each for `pulse` and for the ladder input, and below
+the gate row the gate-drive cell `uwb_gate`. Its ports are `din`,
+`trim[2:0]`, `sel1[2:0]`, `sel2[2:0]`, `rsel[2:0]`, `rfin`, `pulse`, `rfout`,
+`vdd` and `vss`. The inner nets `tap0` to `tap7`, `vbn`, `vbp`, `t1` and `t2`
+(the mux outputs), `and_out` (the AND output after the hold leaf) and the
+switch gates `gate` and `gate_shunt` are labelled in the top cell. The
+ladder input, the output of the second ladder buffer, carries no label. The
 document "uwb_timing datasheet" in `doc/` describes the block's use and
 figures. The `delay` bench
 (`benches/delay.sch`) measures row 1 of the specification on the extracted
@@ -187,6 +191,10 @@ the width bench also over longer windows, and compares every figure within
 merged netlist and on Magic's own and compares every figure
 (`benches/same_figures.py`), and `scripts/time_table.py` gives the time
 points and seconds of every bench run and fault of a sign-off run.
+The `edge` bench (`benches/edge.sch`) measures row 3 on the whole block with
+the carrier off: one `din` edge from rest at trim code 0 and k = 2, once at
+rsel 0 and once at rsel 7, and `benches/edges.py` takes the 10-90 % edges at
+`gate`. The edges at `gate_shunt` are printed only.
 `benches/cases/run.sh` runs the special
 cases (select pairs over both `din` edges, back-to-back ones) on any netlist
 of the block, and `benches/cases/cases.py` checks them.
