@@ -274,7 +274,63 @@ figure the faster of the two at rsel 7. The edges at ``gate_shunt`` fall
 first and are printed only. The table gives the edges in ns from the runs
 named under "Specification".
 
-EDGE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rsel 0 rise
+     - rsel 0 fall
+     - rsel 7 rise
+     - rsel 7 fall
+     - fast_ns, at most 0.25
+     - slow_ns, at least 1.0
+     - gate_shunt, rsel 0 fall / rise
+     - gate_shunt, rsel 7 fall / rise
+   * - tt, 1.2 V, 27 C
+     - 0.129
+     - 0.122
+     - 1.564
+     - 1.430
+     - 0.129 (120.8 ps)
+     - 1.430 (0.430)
+     - 0.098 / 0.139
+     - 1.482 / 1.605
+   * - ss, 1.08 V, -40 C
+     - 0.185
+     - 0.185
+     - 1.670
+     - 1.524
+     - 0.185 (64.8 ps)
+     - 1.524 (0.524)
+     - 0.148 / 0.197
+     - 1.584 / 1.716
+   * - ss, 1.08 V, 125 C
+     - 0.192
+     - 0.188
+     - 1.675
+     - 1.538
+     - 0.192 (58.5 ps)
+     - 1.538 (0.538)
+     - 0.156 / 0.205
+     - 1.591 / 1.715
+   * - ff, 1.32 V, -40 C
+     - 0.087
+     - 0.088
+     - 1.468
+     - 1.345
+     - 0.088 (162.1 ps)
+     - 1.345 (0.345)
+     - 0.073 / 0.093
+     - 1.392 / 1.510
+   * - ff, 1.32 V, 125 C
+     - 0.098
+     - 0.103
+     - 1.457
+     - 1.350
+     - 0.103 (146.9 ps)
+     - 1.350 (0.350)
+     - 0.090 / 0.104
+     - 1.390 / 1.493
 
 At rsel 7 the shunt gate's edges are 2.4 to 3.9 % slower than the like
 edges at ``gate``, and at rsel 0 the shunt gate's fall is the fastest of the
