@@ -71,7 +71,11 @@ concerns does not exist in this repository, and its row stays on
      - Schematic-level bench of document "Gate drive sizing"; the extracted
        cell at five corners (document "Gate drive characterisation"): slow
        edge 1.341 ns at ff, -40 C and 1.345 ns at ff, 125 C, fast edge
-       0.191 ns at ss, 125 C. The block's ``edge`` bench is not built yet.
+       0.191 ns at ss, 125 C. On the block, the ``edge`` bench in sign-off
+       at five corners: slow edge 1.345 ns at ff, -40 C (0.345 ns margin),
+       fast edge 0.192 ns at ss, 125 C (document "uwb_timing datasheet",
+       section "Switch gate edges"), and ``benches/edge/hand.sh``, the slow
+       edge at tt against 2.2 R C of the ladder and the gate charge.
    * - R5
      - The ``small_shunt`` fault may not fail row 4.
      - high
@@ -95,8 +99,9 @@ concerns does not exist in this repository, and its row stays on
        corners, at schematic level with 10 fF on each gate, and within 2.5 to
        4.1 % on the extracted cell.
      - Documents "Gate drive sizing", section "Matching of the two gates",
-       and "Gate drive characterisation"; the ``burst`` bench is not built
-       yet.
+       and "Gate drive characterisation"; on the block the ``edge`` bench
+       prints the shunt edges, 2.4 to 3.9 % slower than the series edges at
+       rsel 7 at all five corners. The ``burst`` bench is not built yet.
    * - R7
      - Insertion loss cannot be measured with the pulse held high.
      - medium
@@ -109,11 +114,15 @@ concerns does not exist in this repository, and its row stays on
      - A metal short across the ladder crashes the edge bench.
      - high
      - Separate buffers for ``pulse`` and the ladder input after the hold
-       leaf, built in the block's gate row. In ``uwb_gate`` the ladder inputs,
-       the driver outputs, carry no label, and ``gate`` and ``gate_shunt``
-       are labelled. The block does not place ``uwb_gate`` yet.
-     - LVS of the block; the faults with the ladder are not built yet
-       (faulted extraction, ``shorted_gate_resistor`` fault).
+       leaf, built in the block's gate row, and the block places
+       ``uwb_gate`` on the ladder buffer's output. In ``uwb_gate`` the ladder
+       inputs, the driver outputs, carry no label, and ``gate`` and
+       ``gate_shunt`` are ports, labelled in the block's top cell.
+     - LVS of the block; the ``shorted_gate_resistor_edge`` fault in
+       ``signoff run``, whose faulted layout runs the ``edge`` bench to its
+       end and fails row 3's slow edge (0.044 ns at ff, -40 C in a
+       ``signoff sim`` of the faulted copy). The side-lobe half is not built
+       yet.
    * - R9
      - The ring rule either fails clean delay cells or misses the ring fault.
      - high
@@ -264,3 +273,16 @@ Review of the plan after three more landings
      - That draw, on the merged netlist of commit dcac870 (document
        "uwb_timing datasheet", section "Netlists and mismatch"); a draw with
        a new seed at each review.
+   * - R21
+     - Under a layout fault the merged netlist cannot be simulated: signoff
+       refuses a given netlist that does not match the schematic, so a short
+       drawn in the layout alone would leave the spec check unable to run.
+     - high
+     - The patch of ``shorted_gate_resistor_edge`` also removes ``extracted``
+       from both cells in its copy, so signoff simulates its own extraction
+       of the faulted layout, at the unmerged cost. Only nets labelled in
+       the top cell keep their names in that extraction, so ``gate`` and
+       ``gate_shunt`` became ports of ``uwb_gate``, and the block's
+       schematic names them as the top cell's labels do.
+     - The ``shorted_gate_resistor_edge`` fault in ``signoff run``; its time
+       in the sign-off page.

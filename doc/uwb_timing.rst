@@ -338,6 +338,16 @@ four edges. The block's edges agree with those of the extracted cell alone
 (document "Gate drive characterisation") within 5 ps, so the ladder input's
 wiring across the channel does not slow the gate drive.
 
+As a second figure for the slow edge, ``benches/edge/hand.sh`` runs the
+``edge`` bench at tt and the ladder and charge decks of ``benches/gate`` on
+the extracted ``uwb_gate``: the series ladder measures 5.63 kohm at rsel 7
+and the gate net takes 104.1 fF times vdd, so 2.2 R C is 1.288 ns against
+the bench's 1.430 ns, 1.11 times apart within the limit of 1.5
+(``RUN_DIR=/tmp/runs/lead/edge_hand benches/edge/hand.sh`` at commit
+f623ead, 2026-12-23). The estimate is lower because the drivers and the
+bypass gates add their own resistance and the ladder's inner nodes carry
+charge too.
+
 Specification
 -------------
 

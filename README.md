@@ -194,7 +194,9 @@ points and seconds of every bench run and fault of a sign-off run.
 The `edge` bench (`benches/edge.sch`) measures row 3 on the whole block with
 the carrier off: one `din` edge from rest at trim code 0 and k = 2, once at
 rsel 0 and once at rsel 7, and `benches/edges.py` takes the 10-90 % edges at
-`gate`. The edges at `gate_shunt` are printed only.
+`gate`. The edges at `gate_shunt` are printed only. `benches/edge/hand.sh`
+compares the slow edge at tt with 2.2 R C of the series ladder and the gate
+net's charge (`benches/agree.py`).
 `benches/cases/run.sh` runs the special
 cases (select pairs over both `din` edges, back-to-back ones) on any netlist
 of the block, and `benches/cases/cases.py` checks them.
