@@ -8,7 +8,7 @@ import sys
 from bench_log import NUMBER, Failure, print_figures
 from wrdata import read_table
 
-USAGE = "usage: carrier.py --frequency HZ --window T0 T1 --through VOLTS [--node NAME] FILE..."
+USAGE = "usage: carrier.py --frequency HZ --window T0 T1 --through VOLTS [--node NAME] [--worst NAME] FILE..."
 NODE = "v(rfout)"
 TOLERANCE = 1e-6
 LEAST_SAMPLES_PER_CYCLE = 8
@@ -25,7 +25,7 @@ def number(option, word):
 
 def parse(arguments):
     """Return the settings and the files."""
-    settings = {"node": NODE}
+    settings = {"node": NODE, "worst": None}
     files = []
     words = list(arguments)
     while words:
@@ -34,7 +34,7 @@ def parse(arguments):
         if not option.startswith("--"):
             files.append(word)
             continue
-        if option not in ("--frequency", "--window", "--through", "--node"):
+        if option not in ("--frequency", "--window", "--through", "--node", "--worst"):
             raise Failure(f"unknown option {option} ({USAGE})")
         count = 2 if option == "--window" else 1
         values = [value] if given else []
@@ -42,8 +42,8 @@ def parse(arguments):
             if not words:
                 raise Failure(f"{option} needs {count} value{'s' * (count > 1)} ({USAGE})")
             values.append(words.pop(0))
-        if option == "--node":
-            settings["node"] = values[0]
+        if option in ("--node", "--worst"):
+            settings[option[2:]] = values[0]
         elif option == "--window":
             settings["window"] = tuple(number(option, word) for word in values)
         else:
@@ -55,6 +55,8 @@ def parse(arguments):
         raise Failure(f"no {', '.join(missing)} ({USAGE})")
     if not files:
         raise Failure(f"no file ({USAGE})")
+    if settings["worst"] is not None and not STEM.match(settings["worst"]):
+        raise Failure(f"--worst '{settings['worst']}' cannot name a figure (letters, digits and _ only)")
     if not settings["frequency"] > 0:
         raise Failure(f"--frequency {settings['frequency']!r} is not above zero")
     if not settings["through"] > 0:
@@ -124,8 +126,17 @@ def figures(settings, files):
     """Return the printed figures in order."""
     start, end = settings["window"]
     frequency, through, node = settings["frequency"], settings["through"], settings["node"]
+    names = stems(files)
+
+    # Name the worst figure and its file, which stand beside the figures of each file
+    worst = settings["worst"]
+    worst_names = ("worst_db", "worst_file") if worst is None else (worst, f"{worst}_file")
+    taken = {f"{name}_{kind}" for name in names for kind in ("amplitude_v", "db")}
+    clash = sorted(taken & set(worst_names))
+    if clash:
+        raise Failure(f"the worst figure would print {clash[0]} twice, once for a file (choose another --worst)")
     values, losses = [], []
-    for path, name in zip(files, stems(files)):
+    for path, name in zip(files, names):
         times, columns = read_table(path, [node])
         samples = window_samples(path, times, columns[node], frequency, start, end)
         level = amplitude(samples, frequency)
@@ -139,8 +150,8 @@ def figures(settings, files):
         losses.append((loss, name))
 
     # Ties go to the file given first
-    worst, worst_name = min(losses, key=lambda pick: pick[0])
-    return values + [("worst_db", worst), ("worst_file", worst_name)]
+    least, least_name = min(losses, key=lambda pick: pick[0])
+    return values + list(zip(worst_names, (least, least_name)))
 
 
 def main(arguments):

@@ -21,8 +21,8 @@ def run(*arguments):
     return result.returncode, result.stdout, result.stderr
 
 
-def measure(*files, window=WINDOW, through="0.2", node=()):
-    return run("--frequency", "4e9", *window, "--through", through, *node, *files)
+def measure(*files, window=WINDOW, through="0.2", node=(), worst=()):
+    return run("--frequency", "4e9", *window, "--through", through, *node, *worst, *files)
 
 
 def case_file(name):
@@ -181,6 +181,55 @@ def other_node():
     expect_failure("carrier", "no column v(rfout)", *measure(path))
 
 
+def worst_named():
+    path = carrier("on.txt", 0.17)
+    printed = figures(*measure(path, worst=("--worst", "insertion_loss_db")))
+    assert list(printed) == ["on_amplitude_v", "on_db", "insertion_loss_db", "insertion_loss_db_file"], f"printed {printed}"
+    assert printed["insertion_loss_db"] == printed["on_db"], f"printed {printed}"
+    assert printed["insertion_loss_db_file"] == "on", f"printed {printed}"
+
+
+def worst_named_both_orders():
+    lower, higher = carrier("off_rsel2.txt", 0.0019), carrier("off_rsel6.txt", 0.0024)
+    expected = 20 * math.log10(0.2 / 0.0024)
+    for files in ((lower, higher), (higher, lower)):
+        printed = figures(*measure(*files, worst=("--worst=isolation_db",)))
+        assert abs(float(printed["isolation_db"]) - expected) < 1e-6, f"isolation_db = {printed['isolation_db']}"
+        assert printed["isolation_db_file"] == "off_rsel6", f"isolation_db_file = {printed['isolation_db_file']}"
+        assert "worst_db" not in printed and "worst_file" not in printed, f"printed {printed}"
+
+
+# A name may start with a letter or _, not a digit
+def worst_name_just_past_limit():
+    path = carrier("sine.txt", 0.01)
+    for name in ("db9", "_9db"):
+        assert name in figures(*measure(path, worst=("--worst", name))), f"no {name}"
+    expect_failure("carrier", "--worst '9db' cannot name a figure", *measure(path, worst=("--worst", "9db")))
+
+
+def worst_name_missing():
+    path = carrier("sine.txt", 0.01)
+    expect_failure("carrier", "--worst needs 1 value", *run("--frequency", "4e9", *WINDOW, "--through", "0.2", path, "--worst"))
+    expect_failure("carrier", "--worst '' cannot name a figure", *measure(path, worst=("--worst=",)))
+    expect_failure("carrier", "no file", *measure(case_file("no_such.txt"), worst=("--worst", "isolation_db")))
+
+
+def worst_name_garbled():
+    path = carrier("sine.txt", 0.01)
+    expect_failure("carrier", "--worst 'isolation-db' cannot name a figure", *measure(path, worst=("--worst", "isolation-db")))
+    expect_failure("carrier", "garbled.txt:6: '-2.0000000Oe-03' is not a number",
+                   *measure(case_file("garbled.txt"), window=("--window", "0", "2.5e-10"), worst=("--worst", "isolation_db")))
+
+
+# The worst figure must not take the name of a file's figure
+def worst_name_clash():
+    path = carrier("sine.txt", 0.01)
+    expect_failure("carrier", "would print sine_db twice", *measure(path, worst=("--worst", "sine_db")))
+    expect_failure("carrier", "would print worst_db twice", *measure(carrier("worst.txt", 0.01)))
+    printed = figures(*measure(path, worst=("--worst", "sine")))
+    assert list(printed) == ["sine_amplitude_v", "sine_db", "sine", "sine_file"], f"printed {printed}"
+
+
 def missing_file():
     expect_failure("carrier", "no file", *measure(carrier("sine.txt", 0.01), case_file("no_such.txt")))
 
@@ -236,6 +285,12 @@ suite.case("window outside the run fails", window_outside_run)
 suite.case("zero amplitude fails", zero_amplitude)
 suite.case("DC alone fails", direct_voltage_only)
 suite.case("--node picks the column", other_node)
+suite.case("--worst names the worst figure", worst_named)
+suite.case("--worst figure, both orders", worst_named_both_orders)
+suite.case("--worst name either side of the first character", worst_name_just_past_limit)
+suite.case("--worst without a name or table fails", worst_name_missing)
+suite.case("--worst garbled name or table fails", worst_name_garbled)
+suite.case("--worst clashing with a file figure fails", worst_name_clash)
 suite.case("missing file fails", missing_file)
 suite.case("empty file fails", empty_file)
 suite.case("garbled file fails", garbled_file)
