@@ -88,8 +88,11 @@ concerns does not exist in this repository, and its row stays on
        plan's schematic figure, so the shunt matters more than feared. The
        margin is thin.
      - Isolation decks on the faulted extraction (document "Gate drive
-       characterisation", section "The small_shunt fault"); no ``[[fault]]``
-       entry until the block's ``rf`` bench exists.
+       characterisation", section "The small_shunt fault"), and on the block
+       the ``small_shunt`` ``[[fault]]`` entry in ``signoff run`` with the
+       ``rf`` bench: 29.12 to 29.55 dB with the fault, under 30 dB at all
+       five corners, against 36.42 dB at least for the clean block (document
+       "RF bench of the block").
    * - R6
      - The shunt gate's time constant is half the series gate's.
      - medium
@@ -105,11 +108,14 @@ concerns does not exist in this repository, and its row stays on
    * - R7
      - Insertion loss cannot be measured with the pulse held high.
      - medium
-     - Measured on the flat top of the longest pulse in the block; not built
-       yet. The cell alone can hold ``pulse_in`` high: 1.29 dB at tt and
-       1.86 dB at ss, 125 C on the extracted cell, against 2 dB.
-     - Document "Gate drive characterisation" for the cell; the block's
-       ``rf`` bench is not built yet.
+     - Measured on the flat top of the longest pulse in the block (trim
+       code 0, k = 7, rsel 0), four carrier cycles from 7.5 ns, with the
+       gate edges 1.14 ns or more before and 1.65 ns or more after the
+       window at every corner; the deck writes no table if the window comes
+       within 0.5 ns of an edge. 1.311 dB at tt and 1.876 dB at ss, 125 C,
+       against 2 dB.
+     - The block's ``rf`` bench in sign-off (document "uwb_timing
+       datasheet", section "RF switch").
    * - R8
      - A metal short across the ladder crashes the edge bench.
      - high

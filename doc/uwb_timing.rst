@@ -348,6 +348,69 @@ f623ead, 2026-12-23). The estimate is lower because the drivers and the
 bypass gates add their own resistance and the ladder's inner nodes carry
 charge too.
 
+RF switch
+---------
+
+The ``rf`` bench (``benches/rf.sch``) drives ``rfin`` with a 4 GHz sine of
+0.4 V peak behind 50 ohm and loads ``rfout`` with 50 ohm. With ``din`` low
+it runs one transient at each rsel code from the operating point, and the
+coherent DFT of ``rfout`` over four carrier cycles gives the loss against the
+matched through level of 0.2 V. The isolation is the least of the eight
+codes. The insertion loss is read at rsel 0 over four cycles on the flat top
+of the longest pulse, trim code 0 and k = 7, whose gate edges stand 1.14 ns
+or more before the window and 1.65 ns or more after it at every corner; the
+deck writes no table, and the figure fails, if the window comes within
+0.5 ns of an edge. The table gives the run of the bench at commit 2215cea
+(``signoff sim`` at each corner, document "RF bench of the block" in
+``benches/rf/``), in dB, with the margin of the isolation to its 30 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Isolation, rsel 0
+     - Isolation, rsel 7
+     - isolation_db, at least 30
+     - insertion_loss_db, at most 2 (stretch)
+   * - tt, 1.2 V, 27 C
+     - 43.44
+     - 38.34
+     - 38.34 at rsel 6 (8.34)
+     - 1.311
+   * - ss, 1.08 V, -40 C
+     - 41.69
+     - 37.52
+     - 37.52 at rsel 6 (7.52)
+     - 1.586
+   * - ss, 1.08 V, 125 C
+     - 40.60
+     - 36.42
+     - 36.42 at rsel 6 (6.42)
+     - 1.876
+   * - ff, 1.32 V, -40 C
+     - 45.09
+     - 39.46
+     - 39.46 at rsel 6 (9.46)
+     - 1.070
+   * - ff, 1.32 V, 125 C
+     - 38.08
+     - 37.52
+     - 37.52 at rsel 6 (7.52)
+     - 1.391
+
+The isolation is 0.6 to 5.6 dB lower at rsel 7 than at rsel 0, where the
+off series gate is held through the least resistance and follows the
+carrier least through the switch's own capacitance. The least isolation
+agrees with the extracted cell alone within 0.01 dB at ss, 125 C, and the
+insertion loss is about 0.02 dB above the cell's at each corner. Each code's figure moves by at most 0.0027 dB when the window is read
+one period later, and at tt an AC run at each code's off point agrees with
+the DFT within 0.50 dB (0.02 dB at the worst code).
+
+With the ``small_shunt`` fault (the shunt switch cut to one minimum finger)
+the isolation reads 29.12 to 29.55 dB, so row 4 fails at every corner by
+0.45 to 0.88 dB, and the fault is caught. The margin of the clean switch is
+6.4 dB at ss, 125 C.
+
 Specification
 -------------
 
@@ -418,9 +481,11 @@ the former layout (the review's run), and reads 0.5411 ns now in the bench
 and in its long form, so the layout change costs 0.6 ps of that margin,
 which is 8.9 ps.
 
-Rows 3 to 6 (the switch gate's edges, the isolation, the side lobe and the
-supply current) need the gate ladder, the RF switch and their benches, which
-are not built yet, and stand on ``signoff/pending``.
+Row 3 (the switch gate's edges) is given under "Switch gate edges" and row 4
+(the isolation) and the insertion loss under "RF switch", both met at every
+corner. Rows 5 and 6 (the side lobe and the supply current) need the
+``burst`` and ``power`` benches, which are not built yet, and stand on
+``signoff/pending``.
 
 Special cases
 -------------
@@ -517,7 +582,9 @@ plan asks for at ff 125 C (finding R18), and it was not measured there.
 What was not measured
 ---------------------
 
-Rows 3 to 6 wait for the ladder, the switch and their benches. The stretch
+Rows 5 and 6 wait for the ``burst`` and ``power`` benches. The isolation's
+AC check ran at tt only, and the on state has no AC check, because the block
+holds the switch on only during a pulse. The stretch
 row of the width's spread waits for the ``mc`` bench; the one mismatch draw
 above covers the delay bench at ss -40 C only. The pair bench ran on the
 extracted block at tt, ss -40 C and ff 125 C only, and at code 7 only; the

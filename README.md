@@ -196,7 +196,13 @@ the carrier off: one `din` edge from rest at trim code 0 and k = 2, once at
 rsel 0 and once at rsel 7, and `benches/edges.py` takes the 10-90 % edges at
 `gate`. The edges at `gate_shunt` are printed only. `benches/edge/hand.sh`
 compares the slow edge at tt with 2.2 R C of the series ladder and the gate
-net's charge (`benches/agree.py`).
+net's charge (`benches/agree.py`). The `rf` bench (`benches/rf.sch`)
+measures row 4 and the insertion loss with a 4 GHz carrier behind 50 ohm:
+the isolation at every rsel code with `din` low and the insertion loss on the
+flat top of the longest pulse, both by `benches/carrier.py` through
+`benches/rf/post.sh`. `benches/rf/settle.sh` and `benches/rf/ac.sh` check
+the settling and compare the isolation with an AC run (document "RF bench of
+the block" in `benches/rf/README.md`).
 `benches/cases/run.sh` runs the special
 cases (select pairs over both `din` edges, back-to-back ones) on any netlist
 of the block, and `benches/cases/cases.py` checks them.

@@ -32,7 +32,7 @@ post = "bash benches/rf/post.sh"
 | `ac.sh RUN_FOLDER [OUT_FOLDER]` | reruns the deck of a sign-off run with AC at 4 GHz at each off point, 1 V behind 50 ohm against 0.5 V, and compares with the run's DFT figures by `agreement.py` |
 | `agreement.py --db LIMIT POST_LOG AC_LOG` | fails when a code's DFT and AC figures are more than LIMIT apart, when `isolation_db` is not the least code, or when the off state loses no more than the on state |
 
-A RUN_FOLDER is the folder of one corner of a `signoff sim` run, such as `OUT/spec/rf/tt`. `tests/cases/rf_agreement/test_agreement.py` tests `agreement.py` on the tt run below.
+A RUN_FOLDER is the folder of one corner of a `signoff sim` run, such as `OUT/spec/rf/tt`. `tests/test_rf_agreement.py` tests `agreement.py` on the logs of the tt run below, kept in `tests/cases/rf_agreement/`.
 
 ## Results
 
@@ -99,9 +99,12 @@ Copies of the off runs at tt, ss -40 C and ff 125 C, codes 0 and 7, with 8, 16 a
 
 The five corners took 259 s of ngspice and 275 s of `signoff sim`, one thread each, three at a time on cores 4 to 7 while other simulations shared the machine. The log of each run (`run.log`) prints the cumulative time points of the off runs and the statistics of the whole run at its end.
 
+## The small_shunt fault
+
+With `tests/faults/small_shunt.patch` applied to a copy and built with `make`, the bench gives 29.39, 29.41, 29.55, 29.25 and 29.12 dB at tt, ss -40 C, ss 125 C, ff -40 C and ff 125 C (`signoff sim` of the faulted copy, `/tmp/runs/lead/fault_shunt/sim_CORNER`, 2026-12-23), so row 4 fails at every corner by 0.45 to 0.88 dB. Sign-off runs the fault as the `[[fault]]` entry with `fails = "spec:isolation"`.
+
 ## What was not run
 
-- The `small_shunt` fault has no `[[fault]]` entry, and was not run on the block.
 - No mismatch, and the AC comparison ran at tt only.
 - The on state has no AC check, since the block holds the switch on only during a pulse and has no such operating point.
 - The probe's edges are taken without the carrier, at a step of 0.25 ns.
