@@ -10,7 +10,7 @@ import tempfile
 from harness import ROOT, Suite, expect_failure
 
 SCRIPT = os.path.join(ROOT, "benches", "rf", "agreement.py")
-CASES = os.path.join(ROOT, "tests", "cases", "rf_agreement")
+CASES = os.path.join(ROOT, "tests", "fixtures", "rf_agreement")
 FOLDER = tempfile.TemporaryDirectory()
 
 # 20 log10(2): a doubled amplitude reads this much less loss

@@ -32,7 +32,7 @@ post = "bash benches/rf/post.sh"
 | `ac.sh RUN_FOLDER [OUT_FOLDER]` | reruns the deck of a sign-off run with AC at 4 GHz at each off point, 1 V behind 50 ohm against 0.5 V, and compares with the run's DFT figures by `agreement.py` |
 | `agreement.py --db LIMIT POST_LOG AC_LOG` | fails when a code's DFT and AC figures are more than LIMIT apart, when `isolation_db` is not the least code, or when the off state loses no more than the on state |
 
-A RUN_FOLDER is the folder of one corner of a `signoff sim` run, such as `OUT/spec/rf/tt`. `tests/test_rf_agreement.py` tests `agreement.py` on the logs of the tt run below, kept in `tests/cases/rf_agreement/`.
+A RUN_FOLDER is the folder of one corner of a `signoff sim` run, such as `OUT/spec/rf/tt`. `tests/test_rf_agreement.py` tests `agreement.py` on the logs of the tt run below, kept in `tests/fixtures/rf_agreement/`.
 
 ## Results
 
