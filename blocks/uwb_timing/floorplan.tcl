@@ -125,10 +125,10 @@ groups {
         }
     }
     drive {
-        at {16.0 -20.86}
+        at {0.57 -20.86}
         ring none
         cells {
-            gatedrive {cell uwb_gate at {0 0}}
+            gatedrive {cell uwb_gate at {{buf_p2.vdd e -82.55} 0}}
         }
     }
 }
@@ -422,19 +422,20 @@ straps {
     vdd_gate_a {layer m1 width 0.34 path {{and_sb.vdd e} {and_a.vdd w}}}
     vdd_gate_d1 {layer m1 width 0.34 path {{buf_p2.vdd e} {buf_d1.vdd w}}}
 
-    # Gate drive below the gate row, across a channel that carries the ladder
+    # Gate drive below the gate row, placed from the pulse buffer so that it
+    # follows the line, across a channel that carries the ladder
     # input west to the cell's input on its west edge. vdd drops on Metal3
     # through the gap before the ladder buffers, whose pins leave no room for
     # Metal2 there, onto the series ladder's rail beside the free end of the
     # cell's upper row.
     ladder_in_down {layer m3 width 0.2 path {{buf_d2.out} {y -7.8}} vias {0}}
-    ladder_in {layer m4 width 0.2 path {{strap ladder_in_down} {x 15.4}} vias {0 1}}
+    ladder_in {layer m4 width 0.2 path {{strap ladder_in_down} {x gatedrive.pulse_in w -0.6}} vias {0 1}}
     ladder_in_drop {layer m3 width 0.2 path {{strap ladder_in} {y gatedrive.pulse_in}} vias {1}}
     ladder_in_east {layer m2 width 0.2 path {{strap ladder_in_drop} {x gatedrive.pulse_in}}}
     vdd_drive_top {layer m2 width 0.2 path {{buf_p2.vdd e 0.4} {y -1.9}} vias {0}}
     vdd_drive {layer m3 width 0.2 path {{strap vdd_drive_top} {y -15.02}} vias {0 1}}
     vdd_drive_foot {layer m2 width 0.2 path {{strap vdd_drive} {y -14.5}} vias {0}}
-    vss_drive {layer m2 width 0.2 path {{17.0 -7.05} {y -8.55}} vias {0 1}}
+    vss_drive {layer m2 width 0.2 path {{0.5 -7.05} {x gatedrive.pulse_in w 1.0} {y -8.55}} vias {1 2}}
 }
 
 # Ports in their netlist order
