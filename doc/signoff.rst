@@ -255,11 +255,14 @@ Time of each bench and fault
 Signoff runs every bench at every corner in one pool of threads, one thread a
 run, and then the faults, one thread each and two at a time. The table gives
 the time points (the data rows of each transient, summed over the deck) and
-the seconds of each run, from ``scripts/time_table.py
-build/signoff/uwb_timing`` after ``.ci/run`` on a clean clone of commit
-a34788b pinned to two cores (``taskset -c 0,1``) with an empty HOME,
-2026-12-23. Each run had a core to itself, so its seconds are one-thread
-seconds.
+the seconds of each run, from ``scripts/time_table.py`` on the sign-off
+folder of ``.ci/run`` on a clean clone of commit d86217f pinned to two cores
+(``taskset -c 0,1``) with an empty HOME, 2026-12-23, the first run with the
+gate-drive cell in the block. Each run had a core to itself, so its seconds
+are one-thread seconds. In that run the build of the ``wide_starving_pfet``
+fault failed, because the gate-drive cell stood at a fixed place while the
+faulted line grew; commit bc0831a places the cell from the pulse buffer, and
+the fault's time below is that of the run of commit a34788b.
 
 .. list-table::
    :header-rows: 1
@@ -271,52 +274,91 @@ seconds.
    * - ``delay``
      - tt
      - 5542
-     - 41.1
+     - 59.1
    * - ``delay``
      - ss -40 C
      - 5542
-     - 42.3
+     - 55.4
    * - ``delay``
      - ss 125 C
      - 5542
-     - 46.8
+     - 53.4
    * - ``delay``
      - ff -40 C
      - 5543
-     - 34.6
+     - 55.0
    * - ``delay``
      - ff 125 C
      - 5543
-     - 39.6
+     - 52.6
    * - ``width``
      - tt
-     - 16805
-     - 274.3
+     - 19243
+     - 467.5
    * - ``width``
      - ss -40 C
-     - 18247
-     - 315.3
+     - 21258
+     - 567.5
    * - ``width``
      - ss 125 C
-     - 18565
-     - 297.3
+     - 20635
+     - 498.4
    * - ``width``
      - ff -40 C
-     - 16817
-     - 264.2
+     - 19439
+     - 528.0
    * - ``width``
      - ff 125 C
-     - 16953
-     - 270.5
+     - 18905
+     - 457.5
+   * - ``edge``
+     - tt
+     - 2552
+     - 30.2
+   * - ``edge``
+     - ss -40 C
+     - 2550
+     - 37.7
+   * - ``edge``
+     - ss 125 C
+     - 2549
+     - 31.4
+   * - ``edge``
+     - ff -40 C
+     - 2554
+     - 31.9
+   * - ``edge``
+     - ff 125 C
+     - 2553
+     - 30.6
+   * - ``rf``
+     - tt
+     - 3752
+     - 66.5
+   * - ``rf``
+     - ss -40 C
+     - 3752
+     - 61.8
+   * - ``rf``
+     - ss 125 C
+     - 3751
+     - 62.3
+   * - ``rf``
+     - ff -40 C
+     - 3752
+     - 65.4
+   * - ``rf``
+     - ff 125 C
+     - 3753
+     - 73.4
 
-The delay bench costs 7.4 ms a time point, as before; its code-0 window
-grew from 64 to 112 ns so that the slowest mismatch sample fits (R20). The
-width bench costs 16.3 ms a point: each of its 56 settings and 8 probes a
-corner starts from its own operating point, which takes about 0.7 s with the
-kit's models (about 45 s a corner), and ``reltol`` of 1e-4 takes more Newton
-iterations a point. Against the run of commit 34d9bd1 (13600 to 13750 points
-and 133 to 150 s a corner) it takes 23 to 36 % more points and about twice
-the seconds.
+With the gate-drive cell in the block (575 merged instances, 496 before) the
+delay bench costs 9.9 ms a time point against 7.4 ms, and the width bench
+25.3 ms against 16.3 ms over 14 % more points. The cell's drivers, ladders
+and switch switch on every pulse of both benches, and the cost grew by far
+more than the count of instances; the Newton iterations of the two runs were
+not compared, so the cause is not known yet. The ``edge`` bench costs 12.7 ms a
+point and the ``rf`` bench 17.6 ms.
 
 The faults are listed in the configuration longest first.
 
@@ -329,44 +371,60 @@ The faults are listed in the configuration longest first.
      - Time points
      - Build (s)
      - Run (s)
+   * - ``shorted_gate_resistor_edge``
+     - ``spec:edge_slow``
+     - ``edge`` at the five corners, signoff's own extraction of the faulted
+       copy
+     - 12747
+     - 2.0
+     - 584.8
+   * - ``small_shunt``
+     - ``spec:isolation``
+     - ``rf`` at the five corners, merged netlist of the faulted copy
+     - 18758
+     - 15.0
+     - 383.9
    * - ``wide_starving_pfet``
      - ``spec:unit_delay_slow``
      - ``delay`` at the five corners, merged netlist of the faulted copy
      - 27714
      - 9.9
-     - 208.8
+     - 208.8 (run of commit a34788b, before the gate-drive cell)
    * - ``no_delay_line_ring``
      - ``make check-rings``
      - the ring rule on the faulted block
      - none
-     - 0.8
-     - 0.8
+     - 1.4
+     - 1.0
 
-Against the plan's allocation, in one-thread seconds on the merged netlist:
+The unmerged extraction of the shorted layout costs 45.9 ms a point, 3.6
+times the merged ``edge`` bench.
+
+Against the allocation, in one-thread seconds:
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Plan's allocation
-     - Allocation, rebalanced
+     - Allocation, rebalanced at commit 86723f7
      - This run
    * - ``delay``, five corners
      - 200
      - 210
-     - 204.4
+     - 275.5
    * - ``width``, five corners
      - 900
      - 1450
-     - 1421.6
+     - 2518.9
    * - ``edge``, five corners
      - 150
      - 150
-     - not built
+     - 161.8
    * - ``rf``, five corners
      - 400
      - 400
-     - not built
+     - 329.4
    * - ``burst``, five corners
      - 300
      - 300
@@ -382,31 +440,25 @@ Against the plan's allocation, in one-thread seconds on the merged netlist:
    * - Spec stage on two cores
      - about 1,300 s
      - about 1,560 s
-     - 950 s
+     - 1661 s
    * - Faults on two cores: the two shorted gate resistor faults (unmerged),
        ``small_shunt``, ``wide_starving_pfet``, ``no_delay_line_ring``
      - about 1,200 s
      - about 1,200 s
-     - 220 s, with the two faults that are built
-   * - Build, own tests, DRC, LVS and both extractions
-     - 4 min
-     - 4 min
-     - 43 s (DRC, LVS and extraction 11 to 14 s each)
+     - 588 s with three of the four built faults (the fourth failed to
+       build)
    * - Whole run on two cores
      - about 46 min
      - about 50 min
-     - 1213 s
+     - 2313 s (38.6 min)
 
-The width bench is over the plan's share by 58 %, and the allocation is
-rebalanced rather than the bench cut: its settings run from rest because the
-bias nets carry history (R19), its code-7 step is 5 ps for row 2's 0.5 ns
-width (R16), and the tighter ``reltol`` keeps its picks from moving with the
-step; a coarser width bench would measure less than it claims. The extra
-560 one-thread seconds (with 10 for the delay bench's longer code-0 window)
-come out of the slack under 60 minutes, which shrinks from about 14 to about
-10 minutes; no other bench's share is cut, since none of them is built yet.
-Decoupling on ``vbn`` and ``vbp`` would let the width bench time several
-settings in one transient again and give the slack back.
-
-The whole of ``.ci/run`` took 1213 s on two cores, against 681 s at commit
-34d9bd1 and 1751 s for the same rows on Magic's netlist at the review.
+This run is not inside the allocation. The width bench takes 2519 s against
+its share of 1450 s, the delay bench 276 s against 210 s, and the spec stage
+1661 s against about 1,560 s, while the ``edge`` and ``rf`` benches stay
+inside theirs. The whole run, at 38.6 minutes, is inside the 60 minutes, but
+with the ``burst``, ``power`` and ``mc`` benches and the side-lobe fault at
+their shares, the fourth fault built, and the delay and width benches as
+they are now, it would come to about 53 minutes, so the allocation is not
+rebalanced again here: the cost that the gate-drive cell adds to the delay
+and width benches is an open finding, to be found and cut before those
+benches land rather than given more of the hour.

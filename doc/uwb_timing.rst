@@ -271,8 +271,9 @@ trim code 0 and k = 2, which gives a pulse of 2.65 ns at ff, 125 C and
 more elsewhere, long enough for the gate to settle at rsel 7 before it falls.
 The fast figure is the slower of the rise and the fall at rsel 0, the slow
 figure the faster of the two at rsel 7. The edges at ``gate_shunt`` fall
-first and are printed only. The table gives the edges in ns from the runs
-named under "Specification".
+first and are printed only. The table gives the edges in ns from ``signoff
+sim`` runs of the bench at commit dedbb09 (``/tmp/runs/lead/b16``), whose
+row figures the CI run of commit d86217f repeats to every digit.
 
 .. list-table::
    :header-rows: 1
@@ -362,7 +363,8 @@ or more before the window and 1.65 ns or more after it at every corner; the
 deck writes no table, and the figure fails, if the window comes within
 0.5 ns of an edge. The table gives the run of the bench at commit 2215cea
 (``signoff sim`` at each corner, document "RF bench of the block" in
-``benches/rf/``), in dB, with the margin of the isolation to its 30 dB.
+``benches/rf/``), whose row figures the CI run of commit d86217f repeats to
+every digit, in dB, with the margin of the isolation to its 30 dB.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +418,8 @@ Specification
 
 The binding rows 1 and 2 on the merged extraction of the block at the five
 corners of the specification, from ``.ci/run`` on a clean clone of commit
-a34788b pinned to two cores, 2026-12-23
+d86217f pinned to two cores, 2026-12-23, with the gate-drive cell in the
+block
 (``build/signoff/uwb_timing/spec/values.csv`` and the output of
 ``benches/width.py`` in each width run folder). A setting is written (code,
 k), and the margin to the nearer limit follows each figure in brackets. The
@@ -439,38 +442,43 @@ the long form and up to 13 ps from Magic's netlist for a single setting
    * - tt, 1.2 V, 27 C
      - 88.5 (61.5)
      - 1.610 (0.810)
-     - 56.3 at (7, 6)
-     - 0.4929 at (7, 2) (42.9 ps)
-     - 1.0435 at (7, 6) (56.5 ps)
-     - 2.0704 at (5, 6) (129.6 ps)
+     - 56.4 at (7, 6)
+     - 0.4925 at (7, 2) (42.5 ps)
+     - 1.0434 at (7, 6) (56.6 ps)
+     - 2.0702 at (5, 6) (129.8 ps)
    * - ss, 1.08 V, -40 C
      - 144.7 (5.3)
      - 2.992 (2.192)
-     - 84.2 at (7, 4)
-     - 0.5411 at (7, 1) (8.9 ps)
-     - 0.9634 at (7, 3) (63.4 ps)
-     - 1.9674 at (6, 4) (167.4 ps)
+     - 84.3 at (7, 4)
+     - 0.5410 at (7, 1) (9.0 ps)
+     - 0.9619 at (7, 3) (61.9 ps)
+     - 1.9673 at (6, 4) (167.3 ps)
    * - ss, 1.08 V, 125 C
      - 142.2 (7.8)
      - 1.909 (1.109)
      - 86.0 at (7, 6)
-     - 0.5254 at (7, 1) (24.6 ps)
-     - 1.0272 at (6, 2) (72.8 ps)
+     - 0.5252 at (7, 1) (24.8 ps)
+     - 1.0258 at (6, 2) (74.2 ps)
      - 1.9611 at (3, 2) (161.1 ps)
    * - ff, 1.32 V, -40 C
      - 57.4 (92.6)
      - 1.285 (0.485)
      - 37.9 at (7, 6)
-     - 0.5102 at (7, 4) (39.8 ps)
+     - 0.5100 at (7, 4) (40.0 ps)
      - 0.9940 at (1, 1) (94.0 ps)
-     - 1.9407 at (3, 4) (140.7 ps)
+     - 1.9402 at (3, 4) (140.2 ps)
    * - ff, 1.32 V, 125 C
      - 62.7 (87.3)
      - 1.198 (0.398)
      - 40.3 at (7, 6)
-     - 0.5058 at (3, 1) (44.2 ps)
+     - 0.5046 at (3, 1) (45.4 ps)
      - 1.0007 at (5, 4) (99.3 ps)
-     - 1.9928 at (4, 6) (192.8 ps)
+     - 1.9924 at (4, 6) (192.4 ps)
+
+Placing the gate-drive cell moved no row-1 figure by more than 0.01 ps, and
+row 2's by at most 1.5 ps (the 1 ns pick at ss -40 C, 0.9634 to 0.9619 ns,
+against the run of commit a34788b). The two figures named below are from
+that run, before the cell.
 
 Two changes of this release cost margin at ss, 1.08 V, -40 C. The plain
 inverters moved the cells around the delay line, and the fast unit there
