@@ -292,3 +292,10 @@ Review of the plan after three more landings
        schematic names them as the top cell's labels do.
      - The ``shorted_gate_resistor_edge`` fault in ``signoff run``; its time
        in the sign-off page.
+   * - R22
+     - Width, edge and isolation tables held only for an unloaded ``pulse``,
+       ideal select and ``rsel`` drive and a 0.4 V carrier, unstated. Row 5,
+       called unbuilt, is missed.
+     - medium
+     - Stated in the datasheet.
+     - No bench.

@@ -40,15 +40,18 @@ Ports
    * - ``rfout``
      - out
      - Gated carrier out, DC at 0 V
+   * - ``gate``, ``gate_shunt``
+     - out
+     - The series and shunt switch gates, for probing only
    * - ``vdd``, ``vss``
      - supply
      - 1.2 V and ground
 
-The switch gates ``gate`` and ``gate_shunt`` are labelled in the cell, so that
-benches probe them as ``xNAME.gate``. The outputs of the two driver chains,
-the ladder inputs, carry no label. A metal short across a ladder therefore
-merges an unlabelled net into a labelled one, and the probe still finds its
-node.
+The switch gates are ports, so that benches probe them as ``xNAME.gate`` and
+the extraction of a faulted copy of the block keeps their names. The outputs
+of the two driver chains, the ladder inputs, carry no label. A metal short
+across a ladder therefore merges an unlabelled net into a named one, and the
+probe still finds its node.
 
 Sizes
 -----
@@ -122,7 +125,9 @@ Edges at schematic level
 The 10 to 90 % rise and 90 to 10 % fall at both switch gates, from the same
 run of ``./run.sh``. The fast figure of the specification is the slower edge
 at code 0 (limit 0.25 ns), and the slow figure is the faster edge at code 7
-(limit 1.0 ns).
+(limit 1.0 ns). The bench drives the gates of the bypass transmission gates
+from ideal sources, and the table holds under that drive. A real driver on
+``rsel`` slows the code 0 rise (section "Extracted cell").
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +241,15 @@ and the insertion loss is taken with ``pulse_in`` held high at code 0.
 The least margins are 59 ps on the fast edge (ss 125 C), 0.341 ns on the slow
 edge (ff -40 C), 6.4 dB on the isolation (ss 125 C) and 0.14 dB on the
 insertion loss (ss 125 C). These are the cell's figures. The specification
-judges rows 3 and 4 on the block, which does not place the cell yet.
+judges rows 3 and 4 on the block (document "uwb_timing datasheet").
+
+The bench holds ``rsel`` with ideal sources, and the edges above hold under
+that drive. The PMOS of every bypass gate in both ladders has its gate on an
+``rsel`` pin itself, so the edges of the switch gates couple straight onto
+those pins. With a standard-cell driver on each ``rsel`` pin of the block
+(a kit ``sg13g2_inv_1``) the pins move, and the code 0 rise at ``gate``
+takes more than a tenth longer than with ideal sources (document
+"uwb_timing datasheet", section "Switch gate edges").
 
 Extraction leaves the fast edge where the schematic bench put it (0.190 ns)
 and slows the edges at code 7 by 0.07 to 0.19 ns, because the inner nodes of
@@ -299,12 +312,6 @@ found all 501 devices of the cell inside its ring.
 What was not measured
 ---------------------
 
-- The block ``uwb_timing`` does not place the cell yet, so rows 3 and 4 and
-  the insertion loss are not judged by ``signoff``. There, the net labelled
-  ``gate`` is the AND gate's output, and it will need another name when the
-  switch gate joins the block.
-- The ``small_shunt`` fault has no ``[[fault]]`` entry. Its row, the
-  isolation, needs the block's ``rf`` bench.
 - The extraction holds one set of wiring capacitance and no wire resistance,
   so the ``cap`` corners of the specification were not applied.
 - No mismatch and no cross corners ran. The drive ahead of ``pulse_in`` was

@@ -36,7 +36,8 @@ Ports
      - gate resistor code, 0 fastest switch edges, 7 slowest
    * - ``rfin``
      - in
-     - RF input of the switch, for a 50 ohm source
+     - RF input of the switch, for a 50 ohm source of at most 0.4 V peak
+       open circuit (section "RF switch")
    * - ``pulse``
      - out
      - the pulse, buffered for a probe or pad of about 20 fF
@@ -178,6 +179,15 @@ benches/step_check/run.sh`` on the benches of commit dcac870, 2026-12-23,
 document "Sign-off", section "Short benches and their long forms"). The bench
 in sign-off reads within 0.41 ps of it at code 7 and within 5.5 ps at the
 other codes in the same run.
+
+The bench leaves ``pulse`` unloaded and holds the code and the selects with
+ideal sources, and every width and pick in this datasheet holds under those
+conditions. A load on ``pulse``, such as the probe or pad of about 20 fF for
+which it is buffered, lengthens the pulse, and so does a standard-cell driver
+on each select pin. The tap edges couple onto the select nets through the
+gates of the mux transmission gates, and a select net that is not held stiff
+follows them, which slows the mux path. Both effects add, and at code 7 they
+can take more than the margin of the 0.5 ns pick (section "Specification").
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +343,17 @@ row figures the CI run of commit d86217f repeats to every digit.
      - 0.090 / 0.104
      - 1.390 / 1.493
 
+The bench holds ``rsel`` with ideal sources, and the table holds under that
+drive. In both ladders the PMOS of every bypass gate has its gate on an
+``rsel`` pin itself, so the edges of the switch gates couple straight onto
+those pins. A standard-cell driver on each ``rsel`` pin (a kit
+``sg13g2_inv_1``) lets the pins move, and the rsel 0 rise at ``gate`` then
+takes more than a tenth longer than in the table. The rising series gate
+pulls the pins up and weakens the PMOS halves that carry the last part of
+the rise. Row 3 still holds with that driver. Its fast edge was checked at
+tt and at ss, 1.08 V, 125 C, where it keeps less margin, and its slow edge at
+ff, 1.32 V, -40 C, where the rsel 7 edges move by less than 1 %.
+
 At rsel 7 the shunt gate's edges are 2.4 to 3.9 % slower than the like
 edges at ``gate``, and at rsel 0 the shunt gate's fall is the fastest of the
 four edges. The block's edges agree with those of the extracted cell alone
@@ -404,9 +425,17 @@ The isolation is 0.6 to 5.6 dB lower at rsel 7 than at rsel 0, where the
 off series gate is held through the least resistance and follows the
 carrier least through the switch's own capacitance. The least isolation
 agrees with the extracted cell alone within 0.01 dB at ss, 125 C, and the
-insertion loss is about 0.02 dB above the cell's at each corner. Each code's figure moves by at most 0.0027 dB when the window is read
-one period later, and at tt an AC run at each code's off point agrees with
-the DFT within 0.50 dB (0.02 dB at the worst code).
+insertion loss is about 0.02 dB above the cell's at each corner. Each code's
+figure moves by at most 0.0027 dB when the window is read one period later,
+and at tt an AC run at each code's off point agrees with the DFT within
+0.50 dB (0.02 dB at the worst code).
+
+Row 4 is met for the bench's carrier, 0.4 V peak open circuit behind 50 ohm,
+and that is the largest carrier that this datasheet gives for ``rfin``.
+The off series switch has its gate at ``vss``, so a larger carrier turns it
+on in its negative half-cycles, where ``rfin`` falls below about minus its
+threshold. At twice the bench's amplitude the isolation falls below 30 dB at
+tt and at ss, 1.08 V, 125 C, and rsel 0 becomes the worst code.
 
 With the ``small_shunt`` fault (the shunt switch cut to one minimum finger)
 the isolation reads 29.12 to 29.55 dB, so row 4 fails at every corner by
@@ -475,6 +504,14 @@ the long form and up to 13 ps from Magic's netlist for a single setting
      - 1.0007 at (5, 4) (99.3 ps)
      - 1.9924 at (4, 6) (192.4 ps)
 
+The picks hold for an unloaded ``pulse`` and selects held by ideal sources
+(section "Pulse width"), and the bench tries sel1 = 0 only. With 20 fF on
+``pulse`` and a kit ``sg13g2_inv_1`` driving each select pin, the 0.5 ns pick
+at ss, 1.08 V, -40 C (code 7, k = 1 from sel1 = 0) reads longer than 0.55 ns
+and misses 0.5 ns within 10 %. The one-unit pulse from sel1 = 6 to sel2 = 7
+at code 7 stays within 10 % under that load and drive, and is the setting for
+0.5 ns there.
+
 Placing the gate-drive cell moved no row-1 figure by more than 0.01 ps, and
 row 2's by at most 1.5 ps (the 1 ns pick at ss -40 C, 0.9634 to 0.9619 ns,
 against the run of commit a34788b). The two figures named below are from
@@ -491,9 +528,12 @@ which is 8.9 ps.
 
 Row 3 (the switch gate's edges) is given under "Switch gate edges" and row 4
 (the isolation) and the insertion loss under "RF switch", both met at every
-corner. Rows 5 and 6 (the side lobe and the supply current) need the
-``burst`` and ``power`` benches, which are not built yet, and stand on
-``signoff/pending``.
+corner. Rows 5 and 6 (the side lobe and the supply current) stand on
+``signoff/pending``, since the ``burst`` and ``power`` benches are not built
+yet. The built block misses row 5 on a burst of about 2 ns, the length that
+row 6's window names, at tt: rsel 7 lowers the first side lobe of the gated
+carrier by less than the 5 dB that the row asks against rsel 0, both at the
+2 ns pick (code 5, k = 6) and at code 0, k = 1.
 
 Special cases
 -------------
@@ -590,7 +630,8 @@ plan asks for at ff 125 C (finding R18), and it was not measured there.
 What was not measured
 ---------------------
 
-Rows 5 and 6 wait for the ``burst`` and ``power`` benches. The isolation's
+Row 6 waits for the ``power`` bench. Row 5 waits for the ``burst`` bench,
+and the built block misses it at tt (section "Specification"). The isolation's
 AC check ran at tt only, and the on state has no AC check, because the block
 holds the switch on only during a pulse. The stretch
 row of the width's spread waits for the ``mc`` bench; the one mismatch draw
