@@ -352,7 +352,9 @@ takes more than a tenth longer than in the table. The rising series gate
 pulls the pins up and weakens the PMOS halves that carry the last part of
 the rise. Row 3 still holds with that driver. Its fast edge was checked at
 tt and at ss, 1.08 V, 125 C, where it keeps less margin, and its slow edge at
-ff, 1.32 V, -40 C, where the rsel 7 edges move by less than 1 %.
+ff, 1.32 V, -40 C, where the rsel 7 edges move by less than 1 %. These runs
+used the bench's deck with the inverters added, on the merged netlist of
+commit b3421c6 (run folder ``/tmp/runs/lead/i24``, 2026-12-24).
 
 At rsel 7 the shunt gate's edges are 2.4 to 3.9 % slower than the like
 edges at ``gate``, and at rsel 0 the shunt gate's fall is the fastest of the
@@ -435,7 +437,9 @@ and that is the largest carrier that this datasheet gives for ``rfin``.
 The off series switch has its gate at ``vss``, so a larger carrier turns it
 on in its negative half-cycles, where ``rfin`` falls below about minus its
 threshold. At twice the bench's amplitude the isolation falls below 30 dB at
-tt and at ss, 1.08 V, 125 C, and rsel 0 becomes the worst code.
+tt and at ss, 1.08 V, 125 C, and rsel 0 becomes the worst code (the bench's
+deck at 0.8 V peak on the merged netlist of commit b3421c6, run folder
+``/tmp/runs/lead/i24``, 2026-12-24).
 
 With the ``small_shunt`` fault (the shunt switch cut to one minimum finger)
 the isolation reads 29.12 to 29.55 dB, so row 4 fails at every corner by
@@ -504,13 +508,15 @@ the long form and up to 13 ps from Magic's netlist for a single setting
      - 1.0007 at (5, 4) (99.3 ps)
      - 1.9924 at (4, 6) (192.4 ps)
 
-The picks hold for an unloaded ``pulse`` and selects held by ideal sources
-(section "Pulse width"), and the bench tries sel1 = 0 only. With 20 fF on
-``pulse`` and a kit ``sg13g2_inv_1`` driving each select pin, the 0.5 ns pick
-at ss, 1.08 V, -40 C (code 7, k = 1 from sel1 = 0) reads longer than 0.55 ns
-and misses 0.5 ns within 10 %. The one-unit pulse from sel1 = 6 to sel2 = 7
-at code 7 stays within 10 % under that load and drive, and is the setting for
-0.5 ns there.
+The bench tries sel1 = 0 only, under the load and drive of section "Pulse
+width". With 20 fF on ``pulse`` and a kit ``sg13g2_inv_1`` driving each select
+pin, the 0.5 ns pick at ss, 1.08 V, -40 C (code 7, k = 1 from sel1 = 0) reads
+longer than 0.55 ns and misses 0.5 ns within 10 %. The one-unit pulse from
+sel1 = 6 to sel2 = 7 at code 7 stays within 10 % under that load and drive,
+and is the setting for 0.5 ns there. These are single edges from rest at a
+1.25 ps step, in decks made from the width bench's deck with the load and the
+inverters added, on the merged netlist of commit b3421c6 (run folder
+``/tmp/runs/lead/i24``, 2026-12-24).
 
 Placing the gate-drive cell moved no row-1 figure by more than 0.01 ps, and
 row 2's by at most 1.5 ps (the 1 ns pick at ss -40 C, 0.9634 to 0.9619 ns,
@@ -530,10 +536,14 @@ Row 3 (the switch gate's edges) is given under "Switch gate edges" and row 4
 (the isolation) and the insertion loss under "RF switch", both met at every
 corner. Rows 5 and 6 (the side lobe and the supply current) stand on
 ``signoff/pending``, since the ``burst`` and ``power`` benches are not built
-yet. The built block misses row 5 on a burst of about 2 ns, the length that
-row 6's window names, at tt: rsel 7 lowers the first side lobe of the gated
-carrier by less than the 5 dB that the row asks against rsel 0, both at the
-2 ns pick (code 5, k = 6) and at code 0, k = 1.
+yet. At tt the built block misses row 5 on a burst of about 2 ns, the length
+of row 6's window. There rsel 7 lowers the first side lobe of the gated
+carrier against rsel 0 by less than the 5 dB that the row asks, at the 2 ns
+pick (code 5, k = 6) and at code 0, k = 1. This was measured with the
+``rf`` bench's carrier and loads, one ``din`` edge, and a coherent DFT of
+``rfout`` over windows of 18 to 40 whole carrier cycles around the burst, on
+the merged netlist of commit b3421c6 (run folder ``/tmp/runs/lead/i24``,
+2026-12-24).
 
 Special cases
 -------------
