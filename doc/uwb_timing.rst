@@ -181,13 +181,15 @@ in sign-off reads within 0.41 ps of it at code 7 and within 5.5 ps at the
 other codes in the same run.
 
 The bench leaves ``pulse`` unloaded and holds the code and the selects with
-ideal sources, and every width and pick in this datasheet holds under those
-conditions. A load on ``pulse``, such as the probe or pad of about 20 fF for
-which it is buffered, lengthens the pulse, and so does a standard-cell driver
-on each select pin. The tap edges couple onto the select nets through the
-gates of the mux transmission gates, and a select net that is not held stiff
-follows them, which slows the mux path. Both effects add, and at code 7 they
-can take more than the margin of the 0.5 ns pick (section "Specification").
+ideal sources, and the table below and the picks of section "Specification"
+hold under those conditions. The special cases load ``pulse`` with 20 fF
+(section "Special cases"). A load on ``pulse``, such as the probe or pad of
+about 20 fF for which it is buffered, lengthens the pulse, and so does a
+standard-cell driver on each select pin. The tap edges couple onto the select
+nets through the gates of the mux transmission gates, and a select net that is
+not held stiff follows them, which slows the mux path. Both effects add, and
+at code 7 they can take more than the margin of the 0.5 ns pick (section
+"Specification").
 
 .. list-table::
    :header-rows: 1
